@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------
+# Makefile  build, simulate and sign off Chunorm
+# ------------------------------------------------------------------
+CELLS   := conveyor core itot rail biasgen mirror buffer
+CONFIG  := signoff/chunorm.toml
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KITLIB  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+SEED    ?= 7
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist typ corners mc check test signoff gmid sweep-long \
+        layout lvs pex model datasheet clean
+
+all: netlist
+
+# ==================================================================
+# Netlists
+# ==================================================================
+netlist: $(NETLISTS)
+
+# xschem needs its user folder, and runs that start together share
+# the undo buffer unless it is kept in memory.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ==================================================================
+# Simulation
+# ==================================================================
+typ: netlist
+	signoff sim $(CONFIG) steps --corner tt
+
+corners: netlist
+	signoff run $(CONFIG) --only spec
+
+mc: netlist
+	signoff sim $(CONFIG) mc --corner tt --samples 30 --seed $(SEED)
+
+gmid:
+	@mkdir -p build/gmid
+	for corner in "tt 27" "ss 0"; do \
+	  set -- $$corner; \
+	  printf '.lib %s %s\n.temp %s\n' $(KITLIB) $$1 $$2 > build/gmid/corner.spice; \
+	  ngspice -b benches/gmid.sp > build/gmid/$$1.log 2>&1 || exit 1; \
+	  grep -E 'A/sq|n\*UT' build/gmid/$$1.log | sed "s/^/$$1 /"; \
+	done
+
+# ==================================================================
+# Checks
+# ==================================================================
+test:
+	@mkdir -p build
+	tclsh tests/measure.test | tee build/measure.log
+	@grep -q 'Failed	0$$' build/measure.log
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: netlist test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# ==================================================================
+# Parts not built yet
+# ==================================================================
+sweep-long layout lvs pex model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# figures.tcl  prints a bench's figures from its data files
+# ------------------------------------------------------------------
+source [file join [file dirname [info script]] measure.tcl]
+
+proc emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc usage {} {
+    puts stderr "usage: figures.tcl share|share_low|mc|steps|rssi|settle|startup|power|loop \[folder\]"
+    exit 2
+}
+
+if {[llength $argv] < 1} {
+    usage
+}
+set bench [lindex $argv 0]
+if {[llength $argv] > 1} {
+    set folder [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder .
+}
+
+proc data {name} {
+    return [file join $::folder $name]
+}
+
+# ==================================================================
+# Figures per bench
+# ==================================================================
+switch -- $bench {
+    share - share_low {
+        set rows [measure::read_rows [data share.dat] point 8]
+        emit err_pct [measure::share_error $rows]
+        if {$bench eq "share_low"} {
+            set headroom [measure::read_rows [data share.dat] headroom 1]
+            emit vdd_vc_min_v [tcl::mathfunc::min {*}[concat {*}$headroom]]
+        }
+    }
+    mc {
+        set rows [measure::read_rows [data mc.dat] point 8]
+        if {[llength $rows] != 1} {
+            error "mc: expected one operating point"
+        }
+        set channel 0
+        foreach error [measure::share_errors [lindex $rows 0]] {
+            emit err[incr channel]_pct $error
+        }
+    }
+    steps {
+        set rows [measure::read_rows [data steps.dat] point 8]
+        emit err_pct [measure::share_error $rows]
+
+        # recovery: from each step until every output is within 5% of
+        # the mean it settles to at the end of the phase
+        lassign [measure::read_wrdata [data steps.wave] 4] times waves
+        set slowest 0.0
+        foreach phase [measure::read_rows [data steps.dat] phase 6] {
+            set finals [lrange $phase 2 5]
+            set window [measure::window $times $waves [lindex $phase 0] [lindex $phase 1]]
+            lassign $window phase_times phase_waves
+            set recovery [measure::settle_time $phase_times $phase_waves [lindex $phase 0] 0.05 $finals]
+            set slowest [expr {max($slowest, $recovery)}]
+        }
+        emit recovery_ms [expr {1e3 * $slowest}]
+    }
+    rssi {
+        set rows [measure::read_rows [data rssi.dat] point 2]
+        lassign [measure::rssi_line $rows 4e-9 4e-6] linearity slope
+        emit lin_db $linearity
+        emit slope_mv_per_decade $slope
+        lassign [measure::rssi_line $rows 1.2e-9 4e-6] linearity
+        emit lin_wide_db $linearity
+    }
+    settle - startup {
+        lassign [measure::read_wrdata [data $bench.dat] 4] times waves
+        set start [lindex [measure::read_rows [data $bench.final] start 1] 0 0]
+        set finals [lindex [measure::read_rows [data $bench.final] final 4] 0]
+        emit t_us [expr {1e6 * [measure::settle_time $times $waves $start 0.05 $finals]}]
+    }
+    power {
+        lassign [measure::read_wrdata [data power.dat] 1] times waves
+        set window [lindex [measure::read_rows [data power.dat.window] window 3] 0]
+        lassign $window from to supply
+        set current [measure::average $times [lindex $waves 0] $from $to]
+        emit p_uw [expr {1e6 * abs($current) * $supply}]
+    }
+    loop {
+        set worst ""
+        foreach path [lsort [glob -nocomplain [data loop_*.dat]]] {
+            lassign [measure::read_wrdata $path 2] frequencies columns
+            lassign $columns gains phases
+            lassign [measure::phase_margin $frequencies $gains $phases] margin
+            set case [measure::case_name [string range [file rootname [file tail $path]] 5 end]]
+            emit pm_deg_$case $margin
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        if {$worst eq ""} {
+            error "loop: no loop_*.dat files in $folder"
+        }
+        emit pm_deg $worst
+    }
+    default {
+        usage
+    }
+}

@@ -1,0 +1,275 @@
+# ------------------------------------------------------------------
+# measure.tcl  figures from the data files that the benches write
+# ------------------------------------------------------------------
+package require Tcl 8.6
+namespace eval measure {}
+
+# A finite number as ngspice prints it (Tcl alone takes nan and inf)
+proc measure::is_number {text} {
+    expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}
+
+# ==================================================================
+# Reading
+# ==================================================================
+
+# Rows of numbers from every line that starts with the tag
+proc measure::read_rows {path tag width} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        set line [string trim $line]
+        if {$line eq "" || [lindex $line 0] ne $tag} {
+            continue
+        }
+        set values [lrange $line 1 end]
+        if {[llength $values] != $width} {
+            close $handle
+            error "$path: expected $width values after '$tag': $line"
+        }
+        foreach value $values {
+            if {![measure::is_number $value]} {
+                close $handle
+                error "$path: not a number '$value' in: $line"
+            }
+        }
+        lappend rows $values
+    }
+    close $handle
+    if {[llength $rows] == 0} {
+        error "$path: no '$tag' rows"
+    }
+    return $rows
+}
+
+# Columns of a wrdata file, which repeats the scale before each vector
+proc measure::read_wrdata {path count} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set scale {}
+    set columns [lrepeat $count {}]
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 * $count} {
+            close $handle
+            error "$path: expected [expr {2 * $count}] columns: $line"
+        }
+        foreach value $line {
+            if {![measure::is_number $value]} {
+                close $handle
+                error "$path: not a number '$value'"
+            }
+        }
+        lappend scale [lindex $line 0]
+        for {set index 0} {$index < $count} {incr index} {
+            lset columns $index [concat [lindex $columns $index] [lindex $line [expr {2 * $index + 1}]]]
+        }
+    }
+    close $handle
+    if {[llength $scale] < 2} {
+        error "$path: fewer than two points"
+    }
+    return [list $scale $columns]
+}
+
+# ==================================================================
+# Share error
+# ==================================================================
+
+# Worst relative departure of any output from itot * in_i / sum(in), in %
+proc measure::share_error {rows {itot 1e-6}} {
+    set worst 0.0
+    foreach row $rows {
+        set inputs [lrange $row 0 3]
+        set outputs [lrange $row 4 7]
+        set sum 0.0
+        foreach input $inputs {
+            if {$input <= 0} {
+                error "input current must be positive: $row"
+            }
+            set sum [expr {$sum + $input}]
+        }
+        foreach input $inputs output $outputs {
+            set ideal [expr {$itot * $input / $sum}]
+            set error [expr {100.0 * ($output / $ideal - 1.0)}]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+            }
+        }
+    }
+    return [expr {abs($worst)}]
+}
+
+# Signed share error of each output at one operating point, in %
+proc measure::share_errors {row {itot 1e-6}} {
+    set inputs [lrange $row 0 3]
+    set sum [expr {[::tcl::mathop::+ {*}$inputs]}]
+    set errors {}
+    foreach input $inputs output [lrange $row 4 7] {
+        lappend errors [expr {100.0 * ($output / ($itot * $input / $sum) - 1.0)}]
+    }
+    return $errors
+}
+
+# ==================================================================
+# RSSI straight-line fit
+# ==================================================================
+
+# Least-squares line of volts against dB of total current over [low, high];
+# returns the worst departure in dB and the slope in mV per decade
+proc measure::rssi_line {rows low high} {
+    set xs {}
+    set ys {}
+    foreach row $rows {
+        lassign $row total volts
+        if {$total <= 0} {
+            error "total current must be positive: $row"
+        }
+        if {$total < $low * 0.999 || $total > $high * 1.001} {
+            continue
+        }
+        lappend xs [expr {20.0 * log10($total)}]
+        lappend ys $volts
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        error "fewer than three RSSI points between $low and $high"
+    }
+    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope == 0} {
+        error "RSSI does not move with the input"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set fit [expr {$mean_y + $slope * ($x - $mean_x)}]
+        set departure [expr {abs(($y - $fit) / $slope)}]
+        if {$departure > $worst} {
+            set worst $departure
+        }
+    }
+    return [list $worst [expr {1000.0 * 20.0 * $slope}]]
+}
+
+# ==================================================================
+# Settling
+# ==================================================================
+
+# Time after start at which every wave is last outside its band, a
+# fraction of its final value.  The final values come from the bench's
+# operating point, because a weak-inversion node still drifts at the
+# end of any practical run.  A wave outside its band at the end fails.
+proc measure::settle_time {times waves start band finals} {
+    if {[llength $finals] != [llength $waves]} {
+        error "expected [llength $waves] final values, got [llength $finals]"
+    }
+    set latest $start
+    foreach wave $waves final $finals {
+        if {$final == 0} {
+            error "final value is zero, band undefined"
+        }
+        set limit [expr {abs($final) * $band}]
+        set last_out ""
+        foreach time $times value $wave {
+            if {$time < $start} {
+                continue
+            }
+            if {abs($value - $final) > $limit} {
+                set last_out $time
+            }
+        }
+        if {$last_out ne "" && $last_out >= [lindex $times end]} {
+            error "a wave is still outside its band at the end of the run"
+        }
+        if {$last_out ne "" && $last_out > $latest} {
+            set latest $last_out
+        }
+    }
+    return [expr {$latest - $start}]
+}
+
+# The samples of every wave between two times
+proc measure::window {times waves from to} {
+    set first [lsearch -bisect -real $times $from]
+    set last [lsearch -bisect -real $times $to]
+    if {$first < 0 || $last <= $first} {
+        error "window $from to $to is outside the run"
+    }
+    set pieces {}
+    foreach wave $waves {
+        lappend pieces [lrange $wave $first $last]
+    }
+    return [list [lrange $times $first $last] $pieces]
+}
+
+# Mean of a wave between two times, by trapezoids
+proc measure::average {times wave from to} {
+    if {$to <= $from} {
+        error "empty averaging window"
+    }
+    set area 0.0
+    set span 0.0
+    set previous_time ""
+    foreach time $times value $wave {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set left [expr {max($previous_time, $from)}]
+            set right [expr {min($time, $to)}]
+            set middle [expr {($previous_value + $value) / 2.0}]
+            set area [expr {$area + $middle * ($right - $left)}]
+            set span [expr {$span + ($right - $left)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$span < 0.999 * ($to - $from)} {
+        error "averaging window outside the run"
+    }
+    return [expr {$area / $span}]
+}
+
+# ==================================================================
+# Loop gain
+# ==================================================================
+
+# A case name as ngspice wrote it (in1E-09) in engineering form (in_1n)
+proc measure::case_name {text} {
+    if {![regexp {^([a-z]+)([0-9.]+[eE][-+]?[0-9]+)$} $text -> prefix number]} {
+        return $text
+    }
+    foreach {scale suffix} {1e-6 u 1e-9 n 1e-12 p} {
+        if {$number >= $scale * 0.999} {
+            return ${prefix}_[format %g [expr {$number / $scale}]]$suffix
+        }
+    }
+    return ${prefix}_$number
+}
+
+# Phase margin at the first fall of the loop gain through 0 dB
+proc measure::phase_margin {frequencies gains phases} {
+    set previous ""
+    foreach frequency $frequencies gain $gains phase $phases {
+        if {$previous ne "" && [lindex $previous 1] > 0 && $gain <= 0} {
+            lassign $previous f0 g0 p0
+            set fraction [expr {$g0 / ($g0 - $gain)}]
+            set log_crossing [expr {log10($f0) + $fraction * (log10($frequency) - log10($f0))}]
+            set crossing_phase [expr {$p0 + $fraction * ($phase - $p0)}]
+            return [list [expr {180.0 + $crossing_phase}] [expr {10.0 ** $log_crossing}]]
+        }
+        set previous [list $frequency $gain $phase]
+    }
+    error "loop gain never falls through 0 dB"
+}

@@ -1,0 +1,166 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ------------------------------------------------------------------
+
+=======================
+Chunorm design review
+=======================
+
+The architecture was reviewed before design work by reviewers who had no part
+in it. A second read of the architecture added cases C1 to C5, and the changes
+made while designing the first transistor cut are listed as A1 to A6.
+Every figure below is from the schematic, in the sign-off run named
+(``signoff run signoff/chunorm.toml``) or in a block testbench under
+``benches/blocks``.
+
+1. Findings on the architecture
+===============================
+
+The table below gives each finding, its severity, the fix, and the run
+that covers it with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - R1
+     - D loop at 1 uA: a single gain stage into the gate line leaves 25 to 40 degrees.
+     - serious
+     - The gate line is now 30 to 42 pF. A degenerated lvt pair with gain 2.5 drives a 4 uA lvt NMOS follower, and CD is 70 pF.
+     - loop_conveyor, D loop at 1 nA to 1 uA, every corner: 65 to 69 degrees at 1 uA. settle on ss_cold: 36.8 us, missed (A3). power at tt: 61.9 uW.
+   * - R2
+     - Drain-induced shift on (1000, 1, 1, 1) nA reads the small shares 3 to 6% high.
+     - serious
+     - Matched cascodes in their own wells, gates at CI and CO.
+     - share at tt and ff_hot, grid with (1000, 1, 1, 1): 2.74% at tt. core bench with Y2 forced from 0.2 V to 0.5 V: output 2 moves 0.38% at tt and 0.53% at ff_hot.
+   * - R3
+     - Moderate inversion at IC 0.003 gives 2 to 3% loop error.
+     - serious
+     - Sized by measurement. The 0.98 criterion is not reachable on this card (design notes, section 1), so the size minimises the loop error instead.
+     - make gmid at tt and ss (recorded in the design notes). share at tt and ss_cold with (100, 1, 1, 1), (31.6, 1, 1, 1) and (1000, 1000, 1000, 1): 2.74% and 3.7%.
+   * - R4
+     - Rail follower at 4 nA total has about 10 degrees.
+     - serious
+     - Miller capacitor 4.5 pF with a series resistor, in a folded follower.
+     - loop_rail at 4 nA and 4 uA, every corner: 48.0 to 58.5 degrees at 4 nA.
+   * - R5
+     - IN loop at 1 nA has about 12 degrees.
+     - moderate
+     - OTA of about 2 nA with 3.6 pF.
+     - loop_conveyor, IN loop at 1 nA: 58.4 degrees on ss_cold, 62.9 on ff_hot.
+   * - R6
+     - Start-up with a 1 nA input takes about 5 ms to discharge CD.
+     - serious
+     - CD is returned to VSS, so D starts at 0 V and rises to its level on Min's current. No clamp was needed.
+     - startup at every corner: 4.82 ms at tt, 5.90 ms at ff_hot, missed through the output tail (A3), not through D.
+   * - R7
+     - A step from 1 uA to 1 nA leaves the channel more than 5% off for up to 0.5 ms.
+     - moderate
+     - No row bounds it. The steps bench prints the recovery. The open-detector phase is not built.
+     - steps at every corner: recovery printed as recovery_ms, 4.8 ms at tt. Falling outputs are slower still (A3).
+   * - R8
+     - VDD - VR of 0.50 V at 70 C leaves the Itot cascode 2 mV short.
+     - moderate
+     - The rail sets VDD - VR to one long PMOS diode's VSG less one NMOS diode's VGS.
+     - rail block bench: 0.606 to 0.631 V at every corner and at ff, 1.62 V, 70 C. share_low prints VDD - VC.
+   * - R9
+     - Drain leakage of wide devices adds 1 to 3% to a 0.33 nA output at 70 C.
+     - moderate
+     - Junction areas set on every device from the kit's templates, drains shared between fingers.
+     - share at ff_hot: 8.4%, missed. The leakage is about 5% of it (failures, entry 10).
+   * - R10
+     - Gate and capacitor area exceed the IP budget.
+     - moderate
+     - Not drawn yet. The translinear gate area is now 0.066 mm2.
+     - Not run: layout is pending.
+
+2. Second read of the architecture
+==================================
+
+The following cases came from a second read of the architecture and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - C1
+     - A PMOS follower cannot pull the gate line to VR - 0.45 V at ss, 0 C, 1.62 V.
+     - serious
+     - The follower is an nfet_01v8_lvt, and its gate comes from resistor loads to VDD.
+     - conveyor block bench at ss_cold: G reaches 0.246 V at 1 uA. share at ss_cold: 4.45%.
+   * - C2
+     - The flipped follower's M1 leaves saturation over its load range at 0.6 V below VDD.
+     - serious
+     - Folded flipped follower, M1's drain through an NMOS common-gate stage to M2's gate.
+     - rail block bench: 0.94 to 1.3 V across M1 at every corner and at ff, 1.62 V, 70 C. loop_rail as R4.
+   * - C3
+     - A fixed VD0 and a gain of 2.5 move D out of its window.
+     - serious
+     - Vsh lowered to 0.45 V, which opens the input cascode's window, and the driver's balance level tracks VDD and the follower's threshold.
+     - conveyor block bench at tt, ss_cold, ff_hot and ff at 1.62 V, 70 C: D between 0.37 and 0.57 V.
+   * - C4
+     - share_typ is judged on the schematic core, not the extracted one.
+     - serious
+     - Not built: the core is not drawn yet. Listed as extracted_share_typ in signoff/pending.
+     - Not run.
+   * - C5
+     - The model's constant share offsets cannot follow the pattern-dependent error.
+     - serious
+     - Not built: the model is listed in signoff/pending with an inversion term and a comparison over every share pattern.
+     - Not run.
+
+3. Changes made while designing
+===============================
+
+The first transistor cut changed the architecture in the ways below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Change or failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - A1
+     - pfet_01v8_hvt translinear devices at W/L 30 000, gate lines of 30 to 42 pF.
+     - serious
+     - The driver was redesigned around the gate line (R1).
+     - loop_conveyor and settle as R1.
+   * - A2
+     - The biasgen branch that made VBP was cascoded by VBP, a zero-current state at power-up.
+     - serious
+     - That branch is no longer cascoded.
+     - startup at every corner: all outputs start.
+   * - A3
+     - A falling output discharges its 7 pF drain node through its own current, a tail of n UT C / t.
+     - serious
+     - None yet. A regulated output cascode is the candidate.
+     - settle: 26.7 to 36.8 us against 10 us. startup: 5.9 ms at ff_hot. steps dwells 40 ms on the 0.33 nA phase.
+   * - A4
+     - Vsh of 0.45 V from lvt followers instead of 0.5 to 0.6 V.
+     - moderate
+     - Needed by C3.
+     - share at every corner.
+   * - A5
+     - The output mirror copies sub-nA currents 1.3 to 3.2% high.
+     - moderate
+     - None yet.
+     - mirror block bench at tt, ss_cold and ff_hot.
+   * - A6
+     - Output currents below 1 nA ring in the transient with default tolerances.
+     - moderate
+     - reltol 1e-4, abstol 1e-15 and gear integration in the configuration.
+     - steps, settle and startup at every corner.

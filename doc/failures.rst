@@ -1,0 +1,111 @@
+.. ------------------------------------------------------------------
+.. failures.rst  design failures met and how each was mended
+.. ------------------------------------------------------------------
+
+=========================
+Chunorm design failures
+=========================
+
+Each entry gives what failed, its cause and its fix. Figures are from
+the schematic, in the run named.
+
+1. Translinear sizing from first-order EKV
+==========================================
+
+The first sizing, pfet_01v8 at W/L near 12 000, gave a worst share error of 15
+to 17% at tt in an ideal-loop estimate from the ``make gmid`` sweep. The
+kit's card does not follow the EKV curve, and its gm n UT / ID falls
+from 0.99 to 0.88 over the three decades that the channels span. The
+devices became pfet_01v8_hvt at L = 0.5 um and W/L = 30 000, with Mout
+1.2 times Min (design notes, section 1).
+
+2. Core cascodes starved
+========================
+
+In the first core testbench the regular pfet_01v8 cascodes, with Vsh at
+0.55 V, could not pass 1 uA, and VC rose to 4.8 V in the ideal bench.
+Their VSG at 1 uA is about 0.7 V. The cascodes became pfet_01v8_lvt at
+L = 0.35 um.
+
+3. Input cascode in triode at 1 nA
+==================================
+
+The whole circuit read 4.0% share error at tt (share bench). With Vsh
+at 0.58 V the lvt input cascode sits so low that it leaves saturation
+at 1 nA for any D above about 0.33 V, and the share then depends on D.
+The Vsh followers became nfet_01v8_lvt, which brings Vsh to about
+0.45 V and the share error to 2.74%.
+
+4. Gate driver could not reach the gate line's range
+====================================================
+
+Four cuts of the conveyor failed in ``benches/blocks/conveyor.sp``:
+
+- Loads returned to VR held G at or below VR minus one follower VGS,
+  while a 1 nA input at tt needs G at VR - 0.42 V. The loads now return
+  to VDD.
+- An undegenerated pair swings G by only about 0.14 V. The pair is now
+  degenerated, and its loads are 1.3 MOhm.
+- The lvt NMOS pair's tails collapsed at ss_cold, because its inputs
+  (D and VD0, near 0.45 V) sit below one VGS plus a tail's knee. Matched
+  lvt PMOS level shifters now lift both inputs.
+- The kit's cap_var_lvt varactor as CD broke the operating point
+  (cosh out of range during the Newton iterations). CD is now a
+  pfet_01v8 in accumulation.
+
+5. Zero-current state in the bias generator
+===========================================
+
+The startup bench found every output near 84 pA and IREF at -7 V. The
+cascode gate VBP was made from a branch that was itself cascoded by
+VBP, so with VBP high at power-up nothing conducted. That branch now has
+no cascode.
+
+6. Ringing and tolerance noise on sub-nA outputs
+=================================================
+
+Transient output currents below 1 nA jumped by up to 2 nA between time
+points. The default tolerances and the trapezoidal rule were too loose
+for sub-nA branches beside 1 uA ones. The configuration now sets
+reltol 1e-4, abstol 1e-15, chgtol 1e-17 and gear integration.
+
+7. Rail and IN loop phase margins
+=================================
+
+In the whole circuit the rail follower had 44.96 degrees at 4 nA total
+(loop_rail, tt), because VR carries more capacitance than the 20 pF of
+its block bench. Its Miller capacitor went from 3 to 4.5 pF (48 to 58
+degrees over the corners). The conveyor's IN loop had 45.2 degrees at
+1 nA on ss_cold. The OTA's capacitor went from 1.8 to 3.6 pF (58
+degrees or more).
+
+8. Slow recovery of falling outputs
+===================================
+
+After a channel's output falls to a small current, its output device's
+drain node (about 7 pF of junction and overlap) discharges through the
+output cascode's own weak-inversion current. The excess current decays
+as n UT C / t, so a 0.33 nA output is still 5% high about 15 ms after
+the step, and a 2 ms dwell read 45% error at tt. The steps
+bench now dwells until the tail has died out (40 ms for the 0.33 nA
+phase) and prints the recovery. The same tail makes the settling row
+read 27 to 37 us against 10 us and the startup row 5.9 ms at ff_hot.
+Not fixed: a regulated output cascode that holds the drain node still is
+the candidate.
+
+9. Output mirror at sub-nA currents
+===================================
+
+The mirror copies 0.33 nA 1.3% high at tt and 3.2% high at ff_hot.
+The input cascode leaves saturation at low current, and the card's
+drain-voltage sensitivity in weak inversion is about 3% between 0.17 V
+and 0.4 V even at L = 12 um, so the two main devices no longer see the
+same VDS. Not fixed.
+
+10. Leakage at 70 C
+===================
+
+share_corners reads 8.4% at ff_hot. The 18 mm output device's drain
+junction adds about 5% to a 0.33 nA output at 70 C, and the mirror adds
+3%. The 300 pA stretch case at 70 C reads 27% at tt and fails outright
+with ss devices at 70 C and 1.62 V. Not fixed.

@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------
+* chunorm.spice  four-channel translinear current normalizer
+* ------------------------------------------------------------------
+.include bias.spice
+
+* ==================================================================
+* Top level with every loop closed
+* ==================================================================
+.subckt chunorm VDD VSS VREF IREF IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 RSSI
+xopen VDD VSS VREF IREF IN1 IN2 IN3 IN4 IN1 IN2 IN3 IN4
++ G1 G2 G3 G4 G1 G2 G3 G4 VR VR OUT1 OUT2 OUT3 OUT4 RSSI RSSI chunorm_open
+.ends chunorm
+
+* ==================================================================
+* Top level with each loop on a pair of ports
+* ==================================================================
+* INSn/INFn   conveyor sense input and cascode source (IN loop)
+* GDn/Gn      conveyor driver output and core gate line (D loop)
+* VRS/VRF     rail follower source and shunt drain (rail loop)
+* RSSI/RSSIN  buffer output and inverting input (buffer loop)
+.subckt chunorm_open VDD VSS VREF IREF INS1 INS2 INS3 INS4 INF1 INF2 INF3 INF4
++ GD1 GD2 GD3 GD4 G1 G2 G3 G4 VRS VRF OUT1 OUT2 OUT3 OUT4 RSSI RSSIN
+
+* bias, Itot and rail
+xbias VDD VSS IREF VRS VRF VC NB1 NB2 NB3 NB4 PB1 PB2 PB3 PB4 NBB VBN VD0
++ CI CO bias
+
+* conveyors
+xconveyor1 VDD VSS VREF VD0 INS1 INF1 D1 GD1 NB1 PB1 conveyor
+xconveyor2 VDD VSS VREF VD0 INS2 INF2 D2 GD2 NB2 PB2 conveyor
+xconveyor3 VDD VSS VREF VD0 INS3 INF3 D3 GD3 NB3 PB3 conveyor
+xconveyor4 VDD VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 conveyor
+
+* translinear core
+xcore VRS VC CI CO G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 VSS core
+
+* output mirrors
+xmirror1 Y1 OUT1 VBN VSS mirror
+xmirror2 Y2 OUT2 VBN VSS mirror
+xmirror3 Y3 OUT3 VBN VSS mirror
+xmirror4 Y4 OUT4 VBN VSS mirror
+
+* RSSI buffer
+xbuffer VDD VSS VC RSSIN RSSI NBB buffer
+.ends chunorm_open

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------
+# measure.test  known answers for the bench measurements
+# ------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches post measure.tcl]
+set cases [file join $here cases]
+set figures [file join $here .. benches post figures.tcl]
+
+proc near {value expected {tolerance 1e-3}} {
+    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+
+# ==================================================================
+# Share error
+# ==================================================================
+test share-known {2% high on the large channel} -body {
+    set row {1e-7 1e-9 1e-9 1e-9 0 0 0 0}
+    set sum 1.03e-7
+    lset row 4 [expr {1.02 * 1e-6 * 1e-7 / $sum}]
+    lset row 5 [expr {1e-6 * 1e-9 / $sum}]
+    lset row 6 [expr {1e-6 * 1e-9 / $sum}]
+    lset row 7 [expr {1e-6 * 1e-9 / $sum}]
+    near [measure::share_error [list $row]] 2.0 1e-6
+} -result 1
+
+test share-sign {a low output counts as much as a high one} -body {
+    set row {1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.4e-7}
+    near [measure::share_error [list $row]] 4.0 1e-6
+} -result 1
+
+test share-order {the worst row wins in either order} -body {
+    set small {1e-9 1e-9 1e-9 1e-9 2.51e-7 2.5e-7 2.5e-7 2.5e-7}
+    set large {1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.6e-7}
+    list [near [measure::share_error [list $small $large]] 4.0 1e-6] \
+         [near [measure::share_error [list $large $small]] 4.0 1e-6]
+} -result {1 1}
+
+test share-file {worst of the case file} -body {
+    set rows [measure::read_rows [file join $cases share share.dat] point 8]
+    near [measure::share_error $rows] 2.0 1e-4
+} -result 1
+
+test share-garbled {a non-number fails} -body {
+    measure::read_rows [file join $cases garbled share.dat] point 8
+} -returnCodes error -match glob -result {*not a number*}
+
+test share-missing {a missing file fails} -body {
+    measure::read_rows [file join $cases none share.dat] point 8
+} -returnCodes error -match glob -result {no data file*}
+
+test share-width {a short row fails} -body {
+    set path [makeFile "point 1e-9 1e-9 1e-9\n" short.dat]
+    measure::read_rows $path point 8
+} -returnCodes error -match glob -result {*expected 8 values*}
+
+test share-zero {a zero input fails} -body {
+    measure::share_error {{0 1e-9 1e-9 1e-9 0 1e-7 1e-7 1e-7}}
+} -returnCodes error -match glob -result {*positive*}
+
+test share-signed {signed errors per output} -body {
+    set errors [measure::share_errors {1e-7 1e-7 1e-7 1e-7 2.6e-7 2.4e-7 2.5e-7 2.5e-7}]
+    list [near [lindex $errors 0] 4.0] [near [lindex $errors 1] -4.0]
+} -result {1 1}
+
+# ==================================================================
+# RSSI line
+# ==================================================================
+proc rssi_rows {slope_per_db bump} {
+    set rows {}
+    foreach total {1.2e-9 4e-9 1e-8 4e-8 1e-7 4e-7 1e-6 4e-6} {
+        set db [expr {20.0 * log10($total)}]
+        set volts [expr {1.0 + $slope_per_db * $db}]
+        if {$total == 1e-7} {
+            set volts [expr {$volts + $bump * $slope_per_db}]
+        }
+        lappend rows [list $total $volts]
+    }
+    return $rows
+}
+
+test rssi-straight {a straight line departs by nothing} -body {
+    lassign [measure::rssi_line [rssi_rows -0.003 0] 4e-9 4e-6] linearity slope
+    list [near $linearity 0 1e-9] [near $slope -60.0 1e-6]
+} -result {1 1}
+
+test rssi-bump {a 2 dB bump reads about 2 dB less its share of the fit} -body {
+    lassign [measure::rssi_line [rssi_rows -0.003 2.0] 4e-9 4e-6] linearity
+    expr {$linearity > 1.5 && $linearity < 2.0}
+} -result 1
+
+test rssi-sign {the slope keeps its sign} -body {
+    lassign [measure::rssi_line [rssi_rows 0.0015 0] 4e-9 4e-6] linearity slope
+    near $slope 30.0 1e-6
+} -result 1
+
+test rssi-window {points outside the window are left out} -body {
+    set rows [rssi_rows -0.003 0]
+    lset rows 0 1 5.0
+    lassign [measure::rssi_line $rows 4e-9 4e-6] linearity
+    near $linearity 0 1e-9
+} -result 1
+
+test rssi-few {too few points fail} -body {
+    measure::rssi_line {{1e-9 1.0} {1e-8 0.9}} 1e-9 1e-6
+} -returnCodes error -match glob -result {*fewer than three*}
+
+# ==================================================================
+# Settling and averages
+# ==================================================================
+proc exponential {tau rising} {
+    set times {}
+    set wave {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 1e-8}]
+        lappend times $time
+        if {$time < 1e-5} {
+            set value [expr {$rising ? 1e-7 : 2e-7}]
+        } else {
+            set decay [expr {exp(-($time - 1e-5) / $tau)}]
+            set value [expr {$rising ? 2e-7 - 1e-7 * $decay : 1e-7 + 1e-7 * $decay}]
+        }
+        lappend wave $value
+    }
+    return [list $times $wave]
+}
+
+test settle-rising {rising edge, 5% of 200 nA is 0.1 of the step} -body {
+    lassign [exponential 2e-6 1] times wave
+    near [measure::settle_time $times [list $wave] 1e-5 0.05 {2e-7}] [expr {2e-6 * log(10.0)}] 1e-2
+} -result 1
+
+test settle-falling {falling edge, 5% of 100 nA is 0.05 of the step} -body {
+    lassign [exponential 2e-6 0] times wave
+    near [measure::settle_time $times [list $wave] 1e-5 0.05 {1e-7}] [expr {2e-6 * log(20.0)}] 1e-2
+} -result 1
+
+test settle-worst {the slower wave sets the time in either order} -body {
+    lassign [exponential 1e-6 1] times fast
+    lassign [exponential 3e-6 1] times slow
+    set one [measure::settle_time $times [list $fast $slow] 1e-5 0.05 {2e-7 2e-7}]
+    set two [measure::settle_time $times [list $slow $fast] 1e-5 0.05 {2e-7 2e-7}]
+    list [near $one [expr {3e-6 * log(10.0)}] 1e-2] [expr {$one == $two}]
+} -result {1 1}
+
+test settle-unsettled {a wave still outside its band at the end fails} -body {
+    lassign [exponential 1e-4 1] times wave
+    measure::settle_time $times [list $wave] 1e-5 0.05 {2e-7}
+} -returnCodes error -match glob -result {*still outside*}
+
+test settle-finals {a missing final value fails} -body {
+    lassign [exponential 1e-6 1] times wave
+    measure::settle_time $times [list $wave $wave] 1e-5 0.05 {2e-7}
+} -returnCodes error -match glob -result {*final values*}
+
+test settle-figure {settle figure from a bench folder} -setup {
+    set folder [makeDirectory settle_case]
+    lassign [exponential 2e-6 1] times wave
+    set handle [open [file join $folder settle.dat] w]
+    foreach time $times value $wave {
+        puts $handle "$time $value $time $value $time $value $time $value"
+    }
+    close $handle
+    set handle [open [file join $folder settle.final] w]
+    puts $handle "start 1e-5\nfinal 2e-7 2e-7 2e-7 2e-7"
+    close $handle
+} -body {
+    set output [exec tclsh $figures settle $folder]
+    regexp {t_us = ([0-9.e+-]+)} $output -> value
+    near $value [expr {2.0 * log(10.0)}] 2e-2
+} -result 1
+
+test window-known {a window keeps the samples inside it} -body {
+    lassign [measure::window {0 1 2 3 4} {{10 11 12 13 14}} 1 3] times waves
+    list $times $waves
+} -result {{1 2 3} {{11 12 13}}}
+
+test window-outside {a window before the run fails} -body {
+    measure::window {0 1 2} {{0 1 2}} -5 -1
+} -returnCodes error -match glob -result {*outside the run*}
+
+test average-known {mean of a ramp} -body {
+    near [measure::average {0 1 2 3 4} {0 1 2 3 4} 1 3] 2.0 1e-9
+} -result 1
+
+test average-outside {a window past the run fails} -body {
+    measure::average {0 1 2} {0 1 2} 1 5
+} -returnCodes error -match glob -result {*outside the run*}
+
+# ==================================================================
+# Phase margin
+# ==================================================================
+proc two_pole {gain pole1 pole2} {
+    set frequencies {}
+    set gains {}
+    set phases {}
+    for {set step 0} {$step <= 800} {incr step} {
+        set frequency [expr {10.0 ** (1 + $step / 100.0)}]
+        set magnitude [expr {$gain / sqrt((1 + ($frequency / $pole1) ** 2) * (1 + ($frequency / $pole2) ** 2))}]
+        lappend frequencies $frequency
+        lappend gains [expr {20.0 * log10($magnitude)}]
+        lappend phases [expr {-180.0 / acos(-1) * (atan($frequency / $pole1) + atan($frequency / $pole2))}]
+    }
+    return [list $frequencies $gains $phases]
+}
+
+test pm-known {two poles with the second at the crossover give about 45 degrees} -body {
+    # gain 1e4, pole 100 Hz, so the crossover is near 1 MHz where pole2 sits
+    lassign [two_pole 1.4142e4 100 1e6] frequencies gains phases
+    lassign [measure::phase_margin $frequencies $gains $phases] margin crossing
+    list [near $margin 45.0 1e-2] [near $crossing 1e6 2e-2]
+} -result {1 1}
+
+test pm-wide {a far second pole gives nearly 90 degrees} -body {
+    lassign [two_pole 1e3 100 1e8] frequencies gains phases
+    lassign [measure::phase_margin $frequencies $gains $phases] margin
+    expr {$margin > 88 && $margin < 90.1}
+} -result 1
+
+test pm-none {a loop gain below 0 dB fails} -body {
+    lassign [two_pole 0.5 100 1e6] frequencies gains phases
+    measure::phase_margin $frequencies $gains $phases
+} -returnCodes error -match glob -result {*never falls*}
+
+test case-names {ngspice numbers become engineering names} -body {
+    list [measure::case_name in1E-09] [measure::case_name d1E-06] [measure::case_name d1.0E-07] [measure::case_name sum4n]
+} -result {in_1n d_1u d_100n sum4n}
+
+# ==================================================================
+# Command line
+# ==================================================================
+test figures-share {share figure from a case folder} -body {
+    set output [exec tclsh $figures share [file join $cases share]]
+    regexp {err_pct = ([0-9.e+-]+)} $output -> value
+    near $value 2.0 1e-4
+} -result 1
+
+test figures-garbled {a garbled data file exits with an error} -body {
+    catch {exec tclsh $figures share [file join $cases garbled]}
+} -result 1
+
+test figures-missing {a missing data file exits with an error} -body {
+    catch {exec tclsh $figures rssi [file join $cases share]}
+} -result 1
+
+cleanupTests
