@@ -54,6 +54,7 @@ gmid:
 test:
 	@mkdir -p build
 	tclsh tests/measure.test | tee build/measure.log
+	@awk '/Total/ {print "measure: " $$5 " passed, " $$9 " failed"}' build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
 
 signoff: netlist

@@ -17,6 +17,7 @@ set num_threads=1
 
 * load current from 4 nA to 4 uA in total
 set cases = ( sum4n sum4u )
+let lowest_vsd = 2
 let index = 0
 foreach each 1e-9 1e-6
   let index = index + 1
@@ -25,6 +26,12 @@ foreach each 1e-9 1e-6
   alter idet3 dc = $each
   alter idet4 dc = $each
   op
+
+  * the follower M1 must stay saturated at both ends of the load
+  let vsd = v(vrs) - v(xdut.xbias.xrail.fold)
+  if vsd < lowest_vsd
+    let lowest_vsd = vsd
+  end
 
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
@@ -45,5 +52,6 @@ foreach each 1e-9 1e-6
   let loop_deg = 180 / pi * cph(loop)
   wrdata loop_$cases[$&index].dat loop_db loop_deg
 end
+echo "m1_vsd_min_v = $&lowest_vsd"
 .endc
 .end

@@ -60,7 +60,8 @@ at 1 nA, so Vsh is small. Vsh comes from two matched nfet_01v8_lvt
 followers in the bias generator, about 0.45 V at tt. With the earlier
 0.58 V the input cascode left saturation at 1 nA, and the whole circuit
 read 4.0% share error at tt (share bench, schematic). At 0.45 V it reads
-2.74%.
+2.74%, and 2.67% once the driver's load-side device drained straight to
+VDD (``signoff run``, schematic).
 
 3. Conveyor
 ===========
@@ -68,16 +69,19 @@ read 4.0% share error at tt (share bench, schematic). At 0.45 V it reads
 The conveyor holds IN at VREF with a 2 nA OTA (hvt PMOS pair, 3.6 pF of
 MIM on Mc's gate) driving an nfet_01v8_lvt cascode Mc of W/L = 20. The
 gate line is driven by a degenerated nfet_01v8_lvt pair whose inputs are
-lifted from D and VD0 by matched lvt PMOS level shifters. Its 1.3 MOhm
-loads return to VDD, so that the balance level of G sits one follower
+lifted from D and VD0 by matched lvt PMOS level shifters. The pair's
+output side has a 1.3 MOhm load to VDD and the other side drains
+straight to VDD, so that the balance level of G sits one follower
 VGS and about 0.65 V below VDD, which tracks VR. An nfet_01v8_lvt
 follower of 4 uA drives the gate line. The gain from D to G is about
 2.5 and D integrates on a 70 pF pfet accumulation capacitor (well on
 VSS), which puts the D loop crossover near 1 Mrad/s at 1 uA.
 
-With this driver D stays between 0.37 V and 0.57 V over 1 nA to 1 uA at
-tt, ss_cold, ff_hot and ff at 1.62 V and 70 C
-(``benches/blocks/conveyor.sp``, schematic, ideal bias).
+With this driver D stays between 0.38 V and 0.58 V over 1 nA to 1 uA at
+tt, ss_cold, ff_hot and ff at 1.62 V and 70 C, and G reaches 0.246 V
+for 1 uA on ss_cold (``benches/blocks/conveyor.sp``, schematic, ideal
+bias and Vsh of 0.45 V). The worst share error there is 2.2% at tt,
+3.6% at ss_cold, 4.7% at ff_hot and 4.1% at ff, 1.62 V, 70 C.
 
 4. Output mirror
 ================

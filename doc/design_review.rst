@@ -32,22 +32,22 @@ that covers it with its result.
      - D loop at 1 uA: a single gain stage into the gate line leaves 25 to 40 degrees.
      - serious
      - The gate line is now 30 to 42 pF. A degenerated lvt pair with gain 2.5 drives a 4 uA lvt NMOS follower, and CD is 70 pF.
-     - loop_conveyor, D loop at 1 nA to 1 uA, every corner: 65 to 69 degrees at 1 uA. settle on ss_cold: 36.8 us, missed (A3). power at tt: 61.9 uW.
+     - loop_conveyor, D loop at 1 nA to 1 uA, every corner: 65 to 69 degrees at 1 uA. settle on ss_cold: 36.4 us, missed (A3). power at tt: 62.0 uW.
    * - R2
      - Drain-induced shift on (1000, 1, 1, 1) nA reads the small shares 3 to 6% high.
      - serious
      - Matched cascodes in their own wells, gates at CI and CO.
-     - share at tt and ff_hot, grid with (1000, 1, 1, 1): 2.74% at tt. core bench with Y2 forced from 0.2 V to 0.5 V: output 2 moves 0.38% at tt and 0.53% at ff_hot.
+     - share at tt and ff_hot, grid with (1000, 1, 1, 1): 2.67% at tt. core bench with Y2 forced from 0.2 V to 0.5 V: output 2 moves 0.38% at tt and 0.53% at ff_hot.
    * - R3
      - Moderate inversion at IC 0.003 gives 2 to 3% loop error.
      - serious
      - Sized by measurement. The 0.98 criterion is not reachable on this card (design notes, section 1), so the size minimises the loop error instead.
-     - make gmid at tt and ss (recorded in the design notes). share at tt and ss_cold with (100, 1, 1, 1), (31.6, 1, 1, 1) and (1000, 1000, 1000, 1): 2.74% and 3.7%.
+     - make gmid at tt and ss (recorded in the design notes). share at tt and ss_cold with (100, 1, 1, 1), (31.6, 1, 1, 1) and (1000, 1000, 1000, 1): 2.67% and 4.32%.
    * - R4
      - Rail follower at 4 nA total has about 10 degrees.
      - serious
      - Miller capacitor 4.5 pF with a series resistor, in a folded follower.
-     - loop_rail at 4 nA and 4 uA, every corner: 48.0 to 58.5 degrees at 4 nA.
+     - loop_rail at 4 nA and 4 uA, every corner: 48.0 to 58.4 degrees at 4 nA.
    * - R5
      - IN loop at 1 nA has about 12 degrees.
      - moderate
@@ -57,12 +57,12 @@ that covers it with its result.
      - Start-up with a 1 nA input takes about 5 ms to discharge CD.
      - serious
      - CD is returned to VSS, so D starts at 0 V and rises to its level on Min's current. No clamp was needed.
-     - startup at every corner: 4.82 ms at tt, 5.90 ms at ff_hot, missed through the output tail (A3), not through D.
+     - startup at every corner: 4.64 ms at tt, 5.70 ms at ff_hot, missed through the output tail (A3), not through D.
    * - R7
      - A step from 1 uA to 1 nA leaves the channel more than 5% off for up to 0.5 ms.
      - moderate
      - No row bounds it. The steps bench prints the recovery. The open-detector phase is not built.
-     - steps at every corner: recovery printed as recovery_ms, 4.8 ms at tt. Falling outputs are slower still (A3).
+     - steps at every corner: recovery printed as recovery_ms, 4.5 ms at tt. Falling outputs are slower still (A3).
    * - R8
      - VDD - VR of 0.50 V at 70 C leaves the Itot cascode 2 mV short.
      - moderate
@@ -72,7 +72,7 @@ that covers it with its result.
      - Drain leakage of wide devices adds 1 to 3% to a 0.33 nA output at 70 C.
      - moderate
      - Junction areas set on every device from the kit's templates, drains shared between fingers.
-     - share at ff_hot: 8.4%, missed. The leakage is about 5% of it (failures, entry 10).
+     - share at ff_hot: 8.34%, missed. The leakage is about 5% of it (failures, entry 10).
    * - R10
      - Gate and capacitor area exceed the IP budget.
      - moderate
@@ -98,17 +98,17 @@ specification.
      - A PMOS follower cannot pull the gate line to VR - 0.45 V at ss, 0 C, 1.62 V.
      - serious
      - The follower is an nfet_01v8_lvt, and its gate comes from resistor loads to VDD.
-     - conveyor block bench at ss_cold: G reaches 0.246 V at 1 uA. share at ss_cold: 4.45%.
+     - row d_above_in, share.d_min_v >= 0.32 V at every corner: 0.36 to 0.45 V. share at ss_cold: 4.32%, lowest gate line 0.215 V.
    * - C2
      - The flipped follower's M1 leaves saturation over its load range at 0.6 V below VDD.
      - serious
      - Folded flipped follower, M1's drain through an NMOS common-gate stage to M2's gate.
-     - rail block bench: 0.94 to 1.3 V across M1 at every corner and at ff, 1.62 V, 70 C. loop_rail as R4.
+     - row rail_m1_saturated, loop_rail.m1_vsd_min_v >= 0.1 V at every corner: 0.94 to 1.30 V. loop_rail as R4.
    * - C3
      - A fixed VD0 and a gain of 2.5 move D out of its window.
      - serious
-     - Vsh lowered to 0.45 V, which opens the input cascode's window, and the driver's balance level tracks VDD and the follower's threshold.
-     - conveyor block bench at tt, ss_cold, ff_hot and ff at 1.62 V, 70 C: D between 0.37 and 0.57 V.
+     - Vsh lowered to 0.45 V, and the driver's balance level tracks VDD and the follower's threshold. D now stays above IN, but not 4 UT below the input cascode's source at 1 nA. Still open, listed in signoff/pending.
+     - row d_window, share.cascode_margin_v >= 0.1 V: 8 to 20 mV, missed. conveyor block bench at ff, 1.62 V, 70 C: D between 0.38 and 0.56 V.
    * - C4
      - share_typ is judged on the schematic core, not the extracted one.
      - serious
@@ -148,7 +148,7 @@ The first transistor cut changed the architecture in the ways below.
      - A falling output discharges its 7 pF drain node through its own current, a tail of n UT C / t.
      - serious
      - None yet. A regulated output cascode is the candidate.
-     - settle: 26.7 to 36.8 us against 10 us. startup: 5.9 ms at ff_hot. steps dwells 40 ms on the 0.33 nA phase.
+     - settle: 26.0 to 36.4 us against 10 us. startup: 5.7 ms at ff_hot. steps dwells 40 ms on the 0.33 nA phase.
    * - A4
      - Vsh of 0.45 V from lvt followers instead of 0.5 to 0.6 V.
      - moderate
@@ -164,3 +164,35 @@ The first transistor cut changed the architecture in the ways below.
      - moderate
      - reltol 1e-4, abstol 1e-15 and gear integration in the configuration.
      - steps, settle and startup at every corner.
+
+4. Review of the changes
+========================
+
+The changes A1 to A6 were reviewed in the same way, by a reviewer who
+had no part in them, with short runs at the crossings that the
+specification's ranges allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - B1
+     - ss, 1.62 V, 70 C, inputs (1, 10, 10, 10) nA: the driver's load-side device went into triode and G stopped 80 mV short of what a 1 nA input needs. OUT1 read 187 nA against 32 nA (share 588%).
+     - serious
+     - MD1's drain now returns straight to VDD. Its load resistor served no node.
+     - row share_ss_warm (ss_cold corner at 40 C and 70 C): 4.08% and 8.74%, the rest being B2. loop_conveyor at every corner: 58 degrees or more.
+   * - B2
+     - The input cascode leaves saturation at low inputs, so Min's VSD follows D and the cascode cancellation is lost. tt, 1.62 V, 70 C reads 9.75% on a 0.33 nA output.
+     - serious
+     - None yet. A Vsh made from a replica of the lvt cascode and a driver gain near 10 that holds D within 0.40 to 0.50 V are the candidates.
+     - row d_window (share bench, every corner): 8 to 20 mV against 0.1 V, missed. Listed in signoff/pending.
+   * - B3
+     - The active area is 0.109 mm2 before wiring (translinear gates 0.066, CD 0.040), beyond the 0.08 mm2 budget.
+     - moderate
+     - None yet. The area is restated when the core is drawn.
+     - Not run: layout is pending.

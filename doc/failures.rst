@@ -34,7 +34,8 @@ The whole circuit read 4.0% share error at tt (share bench). With Vsh
 at 0.58 V the lvt input cascode sits so low that it leaves saturation
 at 1 nA for any D above about 0.33 V, and the share then depends on D.
 The Vsh followers became nfet_01v8_lvt, which brings Vsh to about
-0.45 V and the share error to 2.74%.
+0.45 V and the share error to 2.74%. The input cascode still leaves
+saturation at 1 nA by a smaller margin (row d_window, entry 11).
 
 4. Gate driver could not reach the gate line's range
 ====================================================
@@ -89,7 +90,7 @@ as n UT C / t, so a 0.33 nA output is still 5% high about 15 ms after
 the step, and a 2 ms dwell read 45% error at tt. The steps
 bench now dwells until the tail has died out (40 ms for the 0.33 nA
 phase) and prints the recovery. The same tail makes the settling row
-read 27 to 37 us against 10 us and the startup row 5.9 ms at ff_hot.
+read 26 to 36 us against 10 us and the startup row 5.7 ms at ff_hot.
 Not fixed: a regulated output cascode that holds the drain node still is
 the candidate.
 
@@ -105,7 +106,18 @@ same VDS. Not fixed.
 10. Leakage at 70 C
 ===================
 
-share_corners reads 8.4% at ff_hot. The 18 mm output device's drain
+share_corners reads 8.34% at ff_hot. The 18 mm output device's drain
 junction adds about 5% to a 0.33 nA output at 70 C, and the mirror adds
-3%. The 300 pA stretch case at 70 C reads 27% at tt and fails outright
-with ss devices at 70 C and 1.62 V. Not fixed.
+3%. The 300 pA stretch case at 70 C reads 26 to 28% at every corner. Not
+fixed.
+
+11. Driver short of the gate line's top on warm ss
+==================================================
+
+With ss devices at 1.62 V and 70 C, a 1 nA channel read 588% high. The
+load-side device of the driver's pair fell into triode, because its
+1.3 MOhm load dropped about 0.8 V on high-corner resistance, and G
+stopped 80 mV below the level that a 1 nA input needs. That load fed no
+node, so the device now drains straight to VDD. The same case reads
+8.74% now (row share_ss_warm), and what remains is the input cascode
+leaving saturation at 1 nA (row d_window).

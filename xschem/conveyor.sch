@@ -90,22 +90,18 @@ C {devices/lab_pin.sym} 520 750 0 1 {name=l42 lab=VSS}
 T {lvt and wide, so 1 uA passes with little gate drive} 560 740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MD1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l43 lab=load}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l44 lab=d_shift}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l45 lab=tail1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l46 lab=VSS}
-T {lvt pair in weak inversion, inputs lifted by the level shifters} 1060 -10 0 0 0.2 0.2 {}
+T {lvt pair, inputs lifted by the level shifters, MD1 drains straight to VDD} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 150 0 0 {name=MD2 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 120 0 1 {name=l47 lab=drive}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l48 lab=reference_shift}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l49 lab=tail2}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l50 lab=VSS}
 T {matched to MD1} 1060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 300 0 0 {name=RL1 L=1300 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l52 lab=load}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l53 lab=VSS}
-T {1.3 MOhm: 0.5 uA drops about 0.65 V, which puts G one follower VGS below VR} 1040 290 0 0 0.2 0.2 {}
+T {1.3 MOhm: 0.5 uA drops about 0.65 V, which puts G one follower VGS below VR} 1040 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 450 0 0 {name=RL2 L=1300 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 420 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l55 lab=drive}

@@ -41,23 +41,32 @@ there is no model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| share_typ | 3% at tt | 2.74% | | | met |
-| share_corners | 5% | 2.74% | 4.45% | 8.39% | missed at ff_hot |
-| mismatch_out1 to 4 | sigma 3% | 1.14 to 1.44% | | | met |
-| function_typ | 3% at tt | 2.88% | | | met |
-| function_corners | 5% | 2.88% | 4.60% | 8.39% | missed at ff_hot |
-| rssi_linearity | 1 dB | 0.14 dB | 0.20 dB | 0.09 dB | met |
-| settling | 10 us | 26.7 us | 36.8 us | 32.6 us | missed |
+| share_typ | 3% at tt | 2.67% | | | met |
+| share_corners | 5% | 2.67% | 4.32% | 8.34% | missed at ff_hot |
+| mismatch_out1 to 4 | sigma 3% | 1.04 to 1.48% | | | met |
+| function_typ | 3% at tt | 2.78% | | | met |
+| function_corners | 5% | 2.78% | 4.38% | 8.33% | missed at ff_hot |
+| rssi_linearity | 1 dB | 0.14 dB | 0.20 dB | 0.08 dB | met |
+| settling | 10 us | 26.0 us | 36.4 us | 31.7 us | missed |
 | pm_buffer | 55 deg | 72.1 | 77.1 | 67.6 | met |
 | pm_conveyor | 45 deg | 61.9 | 58.4 | 62.9 | met |
-| pm_rail | 45 deg | 53.4 | 58.5 | 48.0 | met |
-| startup | 5 ms | 4.85 ms | 4.82 ms | 5.90 ms | missed at ff_hot |
+| pm_rail | 45 deg | 53.4 | 58.4 | 48.0 | met |
+| startup | 5 ms | 4.64 ms | 4.36 ms | 5.70 ms | missed at ff_hot |
 | power | 65 uW at tt | 62.0 uW | | | met |
 | model_agreement | 1.5 points | | | | not built |
-| share_300pA_hot (stretch, 70 C) | 5% | 26.7% | 2185% | 27.8% | missed |
-| rssi_wide (stretch) | 1 dB | 0.15 dB | 0.25 dB | 0.11 dB | met |
+| share_300pA_hot (stretch, 70 C) | 5% | 26.6% | 25.8% | 27.7% | missed |
+| rssi_wide (stretch) | 1 dB | 0.15 dB | 0.24 dB | 0.12 dB | met |
 
-The RSSI slope is -87.3 mV per decade at tt, -79.2 at ss_cold and
+The configuration adds rows of its own for cases found in review.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| d_above_in (D above IN) | 0.32 V | 0.41 V | 0.45 V | 0.36 V | met |
+| rail_m1_saturated (VSD of M1) | 0.1 V | 1.12 V | 0.94 V | 1.30 V | met |
+| d_window (input cascode margin) | 0.1 V | 20 mV | 8 mV | 19 mV | missed |
+| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 4.08%, 8.74% | | missed at 70 C |
+
+The RSSI slope is -87.4 mV per decade at tt, -79.2 at ss_cold and
 -100.3 at ff_hot (rssi bench). After a falling step an output of
 0.33 nA takes about 15 ms to come within 5% (steps bench), which is why
 the settling and start-up rows are missed; doc/failures.rst, entry 8,
@@ -102,8 +111,8 @@ everything that failed stands in signoff/pending.
 
 signoff/pending lists every row that is not met and every part that is
 not built, each with its reason. At this state they are:
-share_corners, function_corners, settling, startup and model_agreement
-(rows), and the core and Itot layouts, the extracted-core share figure,
+share_corners, function_corners, settling, startup, model_agreement,
+d_window and share_ss_warm (rows), and the core and Itot layouts, the extracted-core share figure,
 the Verilog-A model, the datasheet, the long sweep, the layout and
 model faults, and the runs at the crossings of the specification's
 ranges (parts).
