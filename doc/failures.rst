@@ -121,3 +121,35 @@ stopped 80 mV below the level that a 1 nA input needs. That load fed no
 node, so the device now drains straight to VDD. The same case reads
 8.74% now (row share_ss_warm), and what remains is the input cascode
 leaving saturation at 1 nA (row d_window).
+
+12. Bias block first cuts
+=========================
+
+The bias block's testbenches (``benches/blocks/rail.sp``, ``itot.sp``
+and ``biasgen.sp``, schematic) met these on the way:
+
+- A plain flipped follower at ff, 1.62 V, 70 C and 4 nA left 64 mV
+  across M1, and VDD - VR drifted to 0.76 V. M1's drain is M2's gate,
+  so VSD(M1) is VSG(M2) less VDD - VR. The follower is now folded
+  through an NMOS common-gate stage to M2's gate.
+- A single PMOS diode set VDD - VR with 0.3 V of spread over the
+  corners. The level is now one long PMOS diode's VSG less one NMOS
+  diode's VGS. That NMOS has its body on its source, in a deep n-well,
+  because with its body on VSS the rail moved 50 mV between 1.62 V and
+  1.98 V.
+- The kit's models reject L above 20 um, and a 2:1 ratio drawn with
+  W = 1 um came out 1:1 on a bin edge. Ratios now use identical units
+  with a multiplier, and every W and L stays off the bin edges.
+- The PB outputs read 7.6% high at the top of their range on ff_hot with
+  L = 10 um. L = 18 um brings that to 6.2%.
+
+13. Buffer first cuts
+=====================
+
+In ``benches/blocks/buffer_loop.sp`` (schematic, tt) the first buffer
+had 37 dB of loop gain and a 313 kHz unity-gain frequency at an input
+0.3 V below VDD. Its pfet_01v8 mirror load needed 0.97 V, which left
+the input pair 20 mV of VDS. The load and the second stage became
+pfet_01v8_lvt. The next cut drew 3.0 to 3.5 uA with a 0.69 to 0.77 MHz
+unity-gain frequency, so the output sink went from 24 to 21 units and
+the Miller capacitor from 1.5 to 1.2 pF.
