@@ -36,7 +36,7 @@ while k < length(level1)
 
   * input cascode margin (its source less D), D and the gate lines
   foreach channel 1 2 3 4
-    let margin = v(xdut.xopen.xcore.drain_in$channel) - v(xdut.xopen.d$channel)
+    let margin = v(xdut.xopen.xi$channel) - v(xdut.xopen.d$channel)
     let level = v(xdut.xopen.d$channel)
     let gate = v(xdut.g$channel)
     if margin < window

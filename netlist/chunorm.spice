@@ -31,8 +31,9 @@ xconveyor2 VDD VSS VREF VD0 INS2 INF2 D2 GD2 NB2 PB2 conveyor
 xconveyor3 VDD VSS VREF VD0 INS3 INF3 D3 GD3 NB3 PB3 conveyor
 xconveyor4 VDD VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 conveyor
 
-* translinear core
-xcore VRS VC CI CO G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 VSS core
+* translinear core, cascode gates on the shared Vsh levels
+xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI CI CI CI CO CO CO CO
++ XI1 XI2 XI3 XI4 XO1 XO2 XO3 XO4 VSS core
 
 * output mirrors
 xmirror1 Y1 OUT1 VBN VSS mirror

@@ -48,7 +48,8 @@ xconveyor1 vdd 0 vref vd0 in1 in1 d1 g1 nb1 pb1 conveyor
 xconveyor2 vdd 0 vref vd0 in2 in2 d2 g2 nb2 pb2 conveyor
 xconveyor3 vdd 0 vref vd0 in3 in3 d3 g3 nb3 pb3 conveyor
 xconveyor4 vdd 0 vref vd0 in4 in4 d4 g4 nb4 pb4 conveyor
-xcore vr vc ci co g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 0 core
+xcore vr vc g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 ci ci ci ci co co co co
++ xi1 xi2 xi3 xi4 xo1 xo2 xo3 xo4 0 core
 
 .control
 set num_threads=1

@@ -40,7 +40,8 @@ vy4 y4 0 0.4
 .nodeset v(g1)={vrail-0.35} v(g2)={vrail-0.2} v(g3)={vrail-0.2} v(g4)={vrail-0.2} v(vc)={vrail}
 .nodeset v(d1)=0.5 v(d2)=0.5 v(d3)=0.5 v(d4)=0.5
 
-xcore vr vc cil co_lo g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 0 core
+xcore vr vc g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 cil cil cil cil co_lo co_lo co_lo co_lo
++ xi1 xi2 xi3 xi4 xo1 xo2 xo3 xo4 0 core
 
 .control
 set num_threads=1
