@@ -39,13 +39,16 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) mc --corner tt --samples 30 --seed $(SEED)
 
+# The sign-off simulator reads the kit in HSPICE mode, whose binning
+# takes W per finger, so the sweep does the same.
 gmid:
 	@mkdir -p build/gmid
-	for corner in "tt 27" "ss 0"; do \
+	echo 'set ngbehavior=hsa' > build/gmid/.spiceinit
+	for corner in "tt 27" "ss 0" "ff 70"; do \
 	  set -- $$corner; \
 	  printf '.lib %s %s\n.temp %s\n' $(KITLIB) $$1 $$2 > build/gmid/corner.spice; \
-	  ngspice -b benches/gmid.sp > build/gmid/$$1.log 2>&1 || exit 1; \
-	  grep -E 'A/sq|n\*UT' build/gmid/$$1.log | sed "s/^/$$1 /"; \
+	  (cd build/gmid && ngspice -b $(CURDIR)/benches/gmid.sp > $$1.log 2>&1) || exit 1; \
+	  grep -E 'A/sq|n\*UT|pF' build/gmid/$$1.log | sed "s/^/$$1 /"; \
 	done
 
 # ==================================================================

@@ -12,8 +12,13 @@
 * that the next stage's current stays out of the IP's power.
 vss   vss   0     0
 vref  vref  0     0.3
-iref  iref  vss   1u
 rref  iref  vss   1G
+
+* The reference sink is powered from VDD and needs headroom, as the
+* one on a chip does. An ideal 1 uA sink pulled the pin to -7 V while
+* VDD was still low. At 1.4 V and above, with the pin above 0.3 V, it
+* draws 1 uA to within 1 ppm.
+biref iref  vss   i = 1u * min(max(v(vdd) / 1.4, 0), 1) * (1 - exp(-max(v(iref), 0) / 0.02))
 
 * ==================================================================
 * Detectors

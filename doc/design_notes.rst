@@ -9,46 +9,65 @@ Chunorm design notes
 1. Translinear device
 =====================
 
-The translinear pairs are pfet_01v8_hvt devices of L = 0.5 um, with
-Min at W/L = 30 000 (W = 15 mm) and Mout at 1.2 times that (W = 18 mm).
-Each sits in its own n-well potential with source and well tied, Min at
-VR and Mout at VC.
+The translinear pairs are pfet_01v8_hvt devices of L = 0.5 um at
+W/L = 30 000. Each device is built from units of two 750 um fingers
+that share their drain (W = 1500, nf = 2), Min from 10 units and Mout
+from 12, so that Mout is 1.2 times Min. Each sits in its own n-well
+potential with source and well tied, Min at VR and Mout at VC.
 
-The choice was made from the weak-inversion sweep in ``benches/gmid.sp``
-(``make gmid``, plain ngspice with the kit's combined library,
-schematic devices at VSD = 0.15 V). The table below gives gm n UT / ID
-for the candidates at each current per square. At W/L = 30 000 an
-input of 1 nA is 3.3e-14 A per square and 1 uA is 3.3e-11 A per square.
+The weak-inversion sweep in ``benches/gmid.sp`` (``make gmid``, plain
+ngspice with the kit's combined library in the simulator's HSPICE mode,
+as in sign-off, at VSD = 0.15 V) compares the two candidate lengths of
+the hvt device. The table below gives gm n UT / ID at each current per
+square. At W/L = 30 000 an input of 1 nA is 3.3e-14 A per square and
+1 uA is 3.3e-11 A per square.
 
-======================  ========  =======  =======  =======  =======  =======
-Device (corner)          n UT (V)  1e-14    1e-13    1e-12    1e-11    1e-10
-======================  ========  =======  =======  =======  =======  =======
-pfet_01v8 L 0.5 (tt)     0.0331    0.979    1.000    0.993    0.963    0.883
-pfet_01v8 L 1 (tt)       0.0327    0.970    0.991    0.984    0.957    0.880
-pfet_01v8_hvt L 0.5 (tt) 0.0372    0.963    0.987    0.986    0.976    0.947
-pfet_01v8_hvt L 1 (tt)   0.0320    0.966    0.987    0.983    0.962    0.901
-pfet_01v8_lvt L 0.5 (tt) 0.0363    0.971    0.994    0.993    0.981    0.947
-pfet_01v8_hvt L 0.5 (ss) 0.0339    0.963    0.986    0.984    0.972    0.934
-======================  ========  =======  =======  =======  =======  =======
+==================  ========  =======  =======  =======  =======  =======
+Device (corner)     n UT (V)  1e-14    1e-13    1e-12    1e-11    1e-10
+==================  ========  =======  =======  =======  =======  =======
+hvt L 0.5 (tt)      0.0376    0.976    0.999    0.998    0.989    0.959
+hvt L 0.35 (tt)     0.0361    0.976    1.000    0.997    0.984    0.943
+hvt L 0.5 (ss 0)    0.0341    0.977    1.000    0.998    0.984    0.944
+hvt L 0.35 (ss 0)   0.0330    0.978    1.000    0.996    0.978    0.925
+hvt L 0.5 (ff 70)   0.0433    0.950    0.997    1.000    0.993    0.973
+hvt L 0.35 (ff 70)  0.0410    0.955    0.998    0.999    0.990    0.961
+==================  ========  =======  =======  =======  =======  =======
 
-The card's ratio never stays flat over three decades. It peaks near
-1e-13 A per square and falls on both sides, on the low side because of
-drain leakage and on the high side because of moderate inversion. The
-criterion gm n UT / ID >= 0.98 at 1 uA on ss at 0 C is therefore not
-met by any practical size, since it needs W/L of about 300 000, where an
-input of 1 nA sits below the leakage floor. The size was instead chosen
-for the smallest loop error over the worst input patterns, which is a
-property of the ratio's curvature between the channels' currents. The
-hvt device at L = 0.5 um bends least over 3.3e-14 to 3.3e-11 A per
-square. The core testbench ``benches/blocks/core.sp`` (ideal rails,
-ideal gate loops, schematic core) gives a worst share error of 2.0% at
-tt, 3.4% at ss_cold, 4.9% at ff_hot and 1.3% at ff, 1.62 V, 70 C with
-these sizes and Vsh = 0.45 V.
+The same bench measures one gate line as drawn (Min and Mout of one
+channel, at 100 kHz). The table below gives its capacitance.
 
-The gate area of the eight translinear devices is 0.066 mm2 (Min
-7500 um2 and Mout 9000 um2 in each channel). That is about five times
-the 0.014 mm2 first estimated, and it makes each gate line 30 to 42 pF (measured
-at 100 kHz, tt to ff_hot), which sets the conveyor's driver.
+==================  ==============  ==============
+Gate line           Min at 1 nA     Min at 1 uA
+==================  ==============  ==============
+L 0.5 (tt, ss, ff)  39, 38, 42 pF   41, 40, 42 pF
+L 0.35 (tt, ss, ff) 22, 22, 24 pF   23, 23, 24 pF
+==================  ==============  ==============
+
+L = 0.35 um halves the gate-line capacitance, but it bends 0.5 to 0.6%
+more at 1e-11 A per square and 1.5 to 2% more at 1e-10. In the core
+testbench ``benches/blocks/core.sp`` (ideal rails, ideal gate loops,
+schematic core, passive cascodes) the worst share error was 3.9% at tt,
+5.9% at ss_cold and 3.5% at ff_hot at L = 0.35 um, against 2.5%, 4.0%
+and 1.5% at L = 0.5 um with the same W/L and unit count. A wider L =
+0.35 um device (W/L 43 000) still read 3.0% and 4.7%. The share error
+at typical is the binding row, so L = 0.5 um was kept. The eight
+translinear devices hold 0.066 mm2 of gate (Min 7500 um2 and Mout
+9000 um2 in each channel), and each gate line carries 38 to 42 pF.
+
+The ratio never stays flat over three decades. It peaks near 1e-13 A
+per square and falls on both sides, on the low side because of drain
+leakage and on the high side because of moderate inversion. The
+criterion gm n UT / ID >= 0.98 at 1 uA on ss at 0 C would need W/L of
+about 300 000, where an input of 1 nA sits below the leakage floor, so
+the size was chosen for the smallest loop error over the worst input
+patterns.
+
+The number of device instances matters at sub-nA currents. Every BSIM4
+instance carries the card's gbmin of 1e-12 S across its drain junction,
+so a translinear device drawn as 100 instances of 100 um gave a share
+error of 15.5% at tt (share bench, schematic), with the 0.33 nA outputs
+reading high by about 0.5 pA per instance. Units of two 750 um fingers
+keep this to 10 and 12 instances.
 
 2. Cascodes and Vsh
 ===================

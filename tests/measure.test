@@ -154,21 +154,53 @@ test settle-finals {a missing final value fails} -body {
     measure::settle_time $times [list $wave $wave] 1e-5 0.05 {2e-7}
 } -returnCodes error -match glob -result {*final values*}
 
-test settle-figure {settle figure from a bench folder} -setup {
+# A wave that steps between two levels with its own time constant
+proc step_value {time at from to tau} {
+    if {$time < $at} {
+        return $from
+    }
+    expr {$to + ($from - $to) * exp(-($time - $at) / $tau)}
+}
+
+test settle-figure {rising, falling and step-down figures from a bench folder} -setup {
     set folder [makeDirectory settle_case]
-    lassign [exponential 2e-6 1] times wave
     set handle [open [file join $folder settle.dat] w]
-    foreach time $times value $wave {
-        puts $handle "$time $value $time $value $time $value $time $value"
+    for {set step 0} {$step <= 11000} {incr step} {
+        set time [expr {$step * 2e-8}]
+        if {$time < 1.2e-4} {
+            set low [step_value $time 2e-5 2e-7 1e-7 2e-6]
+            set high [step_value $time 2e-5 1e-7 2e-7 4e-6]
+        } else {
+            set low [step_value $time 1.2e-4 1e-7 2e-7 1.5e-6]
+            set high [step_value $time 1.2e-4 2e-7 1e-7 1e-6]
+        }
+        puts $handle "$time $low $time $low $time $low $time $high"
     }
     close $handle
     set handle [open [file join $folder settle.final] w]
-    puts $handle "start 1e-5\nfinal 2e-7 2e-7 2e-7 2e-7"
+    puts $handle "start 2e-5 1.2e-4\nfinal 1e-7 1e-7 1e-7 2e-7"
+    puts $handle "down 1.2e-4 2.2e-4\nfinal_down 2e-7 2e-7 2e-7 1e-7"
     close $handle
 } -body {
     set output [exec tclsh $figures settle $folder]
-    regexp {t_us = ([0-9.e+-]+)} $output -> value
-    near $value [expr {2.0 * log(10.0)}] 2e-2
+    foreach name {t_us t_fall_us t_down_us} {
+        regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
+    }
+    list [near $figure(t_us) [expr {4.0 * log(10.0)}] 2e-2] \
+         [near $figure(t_fall_us) [expr {2.0 * log(20.0)}] 2e-2] \
+         [near $figure(t_down_us) [expr {1.5 * log(10.0)}] 2e-2]
+} -result {1 1 1}
+
+test settle-figure-short {a final file without the step down fails} -setup {
+    set folder [makeDirectory settle_short]
+    set handle [open [file join $folder settle.dat] w]
+    puts $handle "0 1e-7 0 1e-7 0 1e-7 0 1e-7\n1e-4 1e-7 1e-4 1e-7 1e-4 1e-7 1e-4 1e-7"
+    close $handle
+    set handle [open [file join $folder settle.final] w]
+    puts $handle "start 2e-5 1e-4\nfinal 1e-7 1e-7 1e-7 1e-7"
+    close $handle
+} -body {
+    catch {exec tclsh $figures settle $folder}
 } -result 1
 
 test window-known {a window keeps the samples inside it} -body {

@@ -76,7 +76,22 @@ switch -- $bench {
         lassign [measure::rssi_line $rows 1.2e-9 4e-6] linearity
         emit lin_wide_db $linearity
     }
-    settle - startup {
+    settle {
+        # the step up is the row, the falling outputs and the step back
+        # down are figures of their own
+        lassign [measure::read_wrdata [data settle.dat] 4] times waves
+        lassign [lindex [measure::read_rows [data settle.final] start 2] 0] start end
+        set finals [lindex [measure::read_rows [data settle.final] final 4] 0]
+        lassign [measure::window $times $waves $start $end] up_times up_waves
+        emit t_us [expr {1e6 * [measure::settle_time $up_times $up_waves $start 0.05 $finals]}]
+        emit t_fall_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 0 2] $start 0.05 [lrange $finals 0 2]]}]
+
+        lassign [lindex [measure::read_rows [data settle.final] down 2] 0] start end
+        set finals [lindex [measure::read_rows [data settle.final] final_down 4] 0]
+        lassign [measure::window $times $waves $start $end] down_times down_waves
+        emit t_down_us [expr {1e6 * [measure::settle_time $down_times $down_waves $start 0.05 $finals]}]
+    }
+    startup {
         lassign [measure::read_wrdata [data $bench.dat] 4] times waves
         set start [lindex [measure::read_rows [data $bench.final] start 1] 0 0]
         set finals [lindex [measure::read_rows [data $bench.final] final 4] 0]
