@@ -64,10 +64,11 @@ patterns.
 
 The number of device instances matters at sub-nA currents. Every BSIM4
 instance carries the card's gbmin of 1e-12 S across its drain junction,
-so a translinear device drawn as 100 instances of 100 um gave a share
-error of 15.5% at tt (share bench, schematic), with the 0.33 nA outputs
-reading high by about 0.5 pA per instance. Units of two 750 um fingers
-keep this to 10 and 12 instances.
+and at a few hundred mV of VSD each instance adds about 0.5 pA to its
+drain. In the core testbench at L = 0.35 um, the devices drawn as 100
+and 120 instances of W = 100 um read 12.4% at tt, against 3.9% as 10
+and 12 instances of W = 1000 um, with the 0.33 nA outputs reading high.
+Units of two long fingers keep the count to 10 and 12.
 
 2. Cascodes and Vsh
 ===================
