@@ -8,7 +8,8 @@
 * ==================================================================
 .subckt chunorm VDD VSS VREF IREF IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 RSSI
 xopen VDD VSS VREF IREF IN1 IN2 IN3 IN4 IN1 IN2 IN3 IN4
-+ G1 G2 G3 G4 G1 G2 G3 G4 VR VR OUT1 OUT2 OUT3 OUT4 RSSI RSSI chunorm_open
++ G1 G2 G3 G4 G1 G2 G3 G4 VR VR OUT1 OUT2 OUT3 OUT4 RSSI RSSI
++ CI1 CI2 CI3 CI4 CI1 CI2 CI3 CI4 chunorm_open
 .ends chunorm
 
 * ==================================================================
@@ -18,21 +19,27 @@ xopen VDD VSS VREF IREF IN1 IN2 IN3 IN4 IN1 IN2 IN3 IN4
 * GDn/Gn      conveyor driver output and core gate line (D loop)
 * VRS/VRF     rail follower source and shunt drain (rail loop)
 * RSSI/RSSIN  buffer output and inverting input (buffer loop)
+* RIn/CIn     input drain regulator output and cascode gate (XI loop)
 .subckt chunorm_open VDD VSS VREF IREF INS1 INS2 INS3 INS4 INF1 INF2 INF3 INF4
 + GD1 GD2 GD3 GD4 G1 G2 G3 G4 VRS VRF OUT1 OUT2 OUT3 OUT4 RSSI RSSIN
++ RI1 RI2 RI3 RI4 CI1 CI2 CI3 CI4
 
 * bias, Itot and rail
 xbias VDD VSS IREF VRS VRF VC NB1 NB2 NB3 NB4 PB1 PB2 PB3 PB4 NBB VBN VD0
 + CI CO bias
 
 * conveyors
-xconveyor1 VDD VSS VREF VD0 INS1 INF1 D1 GD1 NB1 PB1 conveyor
-xconveyor2 VDD VSS VREF VD0 INS2 INF2 D2 GD2 NB2 PB2 conveyor
-xconveyor3 VDD VSS VREF VD0 INS3 INF3 D3 GD3 NB3 PB3 conveyor
-xconveyor4 VDD VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 conveyor
+xconveyor1 VDD VSS VREF VD0 INS1 INF1 D1 GD1 NB1 PB1 VRS XI1 RI1 XR
++ conveyor
+xconveyor2 VDD VSS VREF VD0 INS2 INF2 D2 GD2 NB2 PB2 VRS XI2 RI2 XR
++ conveyor
+xconveyor3 VDD VSS VREF VD0 INS3 INF3 D3 GD3 NB3 PB3 VRS XI3 RI3 XR
++ conveyor
+xconveyor4 VDD VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 VRS XI4 RI4 XR
++ conveyor
 
-* translinear core, cascode gates on the shared Vsh levels
-xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI CI CI CI CO CO CO CO
+* translinear core, input cascodes regulated, output cascodes on CO
+xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI1 CI2 CI3 CI4 CO CO CO CO
 + XI1 XI2 XI3 XI4 XO1 XO2 XO3 XO4 VSS core
 
 * output mirrors

@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 195 0 1 {name=l64 lab=tail2}
 C {devices/lab_pin.sym} -20 225 0 0 {name=l65 lab=NB}
 C {devices/lab_pin.sym} 20 255 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 20 225 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNF L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNF L=4 W=100 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 lab=G}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 lab=VSS}
@@ -106,15 +106,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 450 0 0 {name=RL2 L=1300 model=res_hi
 C {devices/lab_pin.sym} 1000 420 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l55 lab=drive}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MF L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MF L=0.5 W=100 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l58 lab=drive}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 lab=G}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 lab=VSS}
 T {lvt follower in weak inversion, low VGS, pole near 3 Mrad/s at 4 uA} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=CD L=20 W=100 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=CD L=20 W=250 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 980 750 0 0 {name=l62 lab=D}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l62 lab=dz}
 C {devices/lab_pin.sym} 1020 780 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=l71 lab=VSS}
 T {accumulation capacitor, well on VSS, about 70 pF, D crossover near 1 Mrad/s at 1 uA} 1040 740 0 0 0.2 0.2 {}
@@ -146,3 +146,72 @@ C {devices/lab_pin.sym} 1620 220 0 1 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l85 lab=PB}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l86 lab=reference_shift}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l87 lab=VDD}
+
+T {XI loop: an NMOS pair compares XI with XR and drives the input cascode gate R} 1800 -440 0 0 0.25 0.25 {}
+T {The pair tail is a copy of Min current, so the loop keeps its shape from 0.3 nA to 1 uA} 1800 -410 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -300 -100 0 0 {name=p11 lab=VR}
+C {devices/ipin.sym} -300 -80 0 0 {name=p12 lab=XI}
+C {devices/opin.sym} -300 -60 0 0 {name=p13 lab=R}
+C {devices/iopin.sym} -300 -40 0 0 {name=p14 lab=XR}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=MCP L=0.5 W=750 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l101 lab=VR}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l102 lab=G}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l103 lab=copy}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l104 lab=VR}
+T {one finger of Min, a 1/20 copy of the channel current} 1860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MCD L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 120 0 1 {name=l105 lab=copy}
+C {devices/lab_pin.sym} 1780 150 0 0 {name=l106 lab=copy}
+C {devices/lab_pin.sym} 1820 180 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1820 150 0 1 {name=l108 lab=VSS}
+T {copy diode} 1860 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MRT L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l109 lab=rtail}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l110 lab=copy}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=l112 lab=VSS}
+T {pair tail, 4 copy units, 0.2 times the channel current} 1860 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MR1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 420 0 1 {name=l113 lab=rmirror}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l114 lab=XR}
+C {devices/lab_pin.sym} 1820 480 0 1 {name=l115 lab=rtail}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l116 lab=VSS}
+T {pair, regular Vth so that R can swing down to 0.5 V on ss, 0 C} 1860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MR2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l117 lab=R}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l118 lab=XI}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l119 lab=rtail}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l120 lab=VSS}
+T {matched to MR1, XI on the output side for an inverting loop} 1860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MRL1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l122 lab=rmirror}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l123 lab=rmirror}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l124 lab=VDD}
+T {mirror load from VDD, R reaches XI + 0.4 V on ff, 70 C} 2460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=MRL2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 120 0 1 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l126 lab=rmirror}
+C {devices/lab_pin.sym} 2420 180 0 1 {name=l127 lab=R}
+C {devices/lab_pin.sym} 2420 150 0 1 {name=l128 lab=VDD}
+T {matched to MRL1} 2460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CR model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 270 0 1 {name=l129 lab=R}
+C {devices/lab_pin.sym} 2400 330 0 1 {name=l130 lab=VSS}
+T {sets the XI loop crossover below the XI pole} 2440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 450 0 0 {name=RX L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 420 0 1 {name=l131 lab=VR}
+C {devices/lab_pin.sym} 2400 480 0 1 {name=l132 lab=XR}
+C {devices/lab_pin.sym} 2380 450 0 0 {name=l133 lab=VSS}
+T {XR sits 0.2 V below VR at 100 nA} 2440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MXR L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l134 lab=XR}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l135 lab=NB}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l137 lab=VSS}
+T {reference sink, one NB unit} 2460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 750 0 0 {name=RZ L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 720 0 1 {name=l138 lab=D}
+C {devices/lab_pin.sym} 1300 780 0 1 {name=l139 lab=dz}
+C {devices/lab_pin.sym} 1280 750 0 0 {name=l140 lab=VSS}
+T {zero in series with CD, placed on the follower pole} 1340 740 0 0 0.2 0.2 {}
