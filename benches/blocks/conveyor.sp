@@ -1,6 +1,6 @@
 * conveyor.sp  four conveyors on the core, ideal rails and bias
 * ------------------------------------------------------------------
-* Ideal stand-ins: VR, Itot, CI/CO, VD0, the bias currents and the
+* Ideal stand-ins: VR, Itot, CO, VD0, the bias currents and the
 * mirror inputs, so that the conveyors and the core are seen alone.
 .param vrail = {vdd - 0.6}
 .param vshift = 0.45
@@ -10,7 +10,6 @@ vr    vr   0 {vrail}
 vref  vref 0 0.3
 vd0   vd0  0 0.47
 itot  vdd  vc 1u
-vci   ci   0 {vrail - vshift}
 eco   co_hi 0 vc 0 1
 vco   co_hi co {vshift}
 
@@ -44,11 +43,11 @@ vy2 y2 0 0.4
 vy3 y3 0 0.4
 vy4 y4 0 0.4
 
-xconveyor1 vdd 0 vref vd0 in1 in1 d1 g1 nb1 pb1 conveyor
-xconveyor2 vdd 0 vref vd0 in2 in2 d2 g2 nb2 pb2 conveyor
-xconveyor3 vdd 0 vref vd0 in3 in3 d3 g3 nb3 pb3 conveyor
-xconveyor4 vdd 0 vref vd0 in4 in4 d4 g4 nb4 pb4 conveyor
-xcore vr vc g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 ci ci ci ci co co co co
+xconveyor1 vdd 0 vref vd0 in1 in1 d1 g1 nb1 pb1 vr xi1 ci1 xr conveyor
+xconveyor2 vdd 0 vref vd0 in2 in2 d2 g2 nb2 pb2 vr xi2 ci2 xr conveyor
+xconveyor3 vdd 0 vref vd0 in3 in3 d3 g3 nb3 pb3 vr xi3 ci3 xr conveyor
+xconveyor4 vdd 0 vref vd0 in4 in4 d4 g4 nb4 pb4 vr xi4 ci4 xr conveyor
+xcore vr vc g1 g2 g3 g4 d1 d2 d3 d4 y1 y2 y3 y4 ci1 ci2 ci3 ci4 co co co co
 + xi1 xi2 xi3 xi4 xo1 xo2 xo3 xo4 0 core
 
 .control
