@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l9 lab=G}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 lab=VSS}
-T {follower sink, 40 units, 4 uA} 60 290 0 0 0.2 0.2 {}
+T {follower sink, 25 units, 2.5 uA} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l14 lab=PB}
@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l58 lab=drive}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 lab=G}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 lab=VSS}
-T {lvt follower in weak inversion, low VGS, pole near 3 Mrad/s at 4 uA} 1060 590 0 0 0.2 0.2 {}
+T {lvt follower in weak inversion, low VGS, 2.5 uA into a 40 pF gate line} 1060 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=CD L=20 W=250 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l62 lab=dz}
 C {devices/lab_pin.sym} 1020 780 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=l71 lab=VSS}
-T {accumulation capacitor, well on VSS, about 70 pF, D crossover near 1 Mrad/s at 1 uA} 1040 740 0 0 0.2 0.2 {}
+T {accumulation capacitor, well on VSS, about 40 pF, D crossover near 0.9 Mrad/s at 1 uA} 1040 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 150 0 0 {name=RS L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 120 0 1 {name=l68 lab=tail1}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l69 lab=tail2}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1820 270 0 1 {name=l109 lab=rtail}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l110 lab=copy}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l112 lab=VSS}
-T {pair tail, 4 copy units, 0.2 times the channel current} 1860 290 0 0 0.2 0.2 {}
+T {pair tail, 2 copy units, 0.1 times the channel current} 1860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MR1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l113 lab=rmirror}
 C {devices/lab_pin.sym} 1780 450 0 0 {name=l114 lab=XR}
