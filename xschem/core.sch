@@ -60,10 +60,6 @@ C {devices/lab_pin.sym} 240 200 0 1 {name=l116 lab=XO1}
 C {devices/lab_pin.sym} 200 200 0 0 {name=l117 lab=CO1}
 C {devices/lab_pin.sym} 240 230 0 1 {name=l118 lab=Y1}
 T {W/L 570, weak inversion at 1 uA, about 0.6 pF of gate for a regulator to drive, 4 fingers of 50 um} 60 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 400 0 0 {name=CG1 m=1 value=150f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 100 370 0 1 {name=l121 lab=G1}
-C {devices/lab_pin.sym} 100 430 0 1 {name=l122 lab=VSS}
-T {gate line across both wells, wire estimate} 60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=MIN2 L=0.5 W=1500 nf=2 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l201 lab=VR}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l202 lab=VR}
@@ -84,10 +80,6 @@ C {devices/lab_pin.sym} 740 170 0 1 {name=l215 lab=XO2}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l216 lab=XO2}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l217 lab=CO2}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l218 lab=Y2}
-C {devices/capa.sym} 600 400 0 0 {name=CG2 m=1 value=150f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 370 0 1 {name=l221 lab=G2}
-C {devices/lab_pin.sym} 600 430 0 1 {name=l222 lab=VSS}
-T {gate line across both wells, wire estimate} 560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MIN3 L=0.5 W=1500 nf=2 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l301 lab=VR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l302 lab=VR}
@@ -108,10 +100,6 @@ C {devices/lab_pin.sym} 1240 170 0 1 {name=l315 lab=XO3}
 C {devices/lab_pin.sym} 1240 200 0 1 {name=l316 lab=XO3}
 C {devices/lab_pin.sym} 1200 200 0 0 {name=l317 lab=CO3}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l318 lab=Y3}
-C {devices/capa.sym} 1100 400 0 0 {name=CG3 m=1 value=150f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1100 370 0 1 {name=l321 lab=G3}
-C {devices/lab_pin.sym} 1100 430 0 1 {name=l322 lab=VSS}
-T {gate line across both wells, wire estimate} 1060 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 0 0 0 {name=MIN4 L=0.5 W=1500 nf=2 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l401 lab=VR}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l402 lab=VR}
@@ -132,14 +120,3 @@ C {devices/lab_pin.sym} 1740 170 0 1 {name=l415 lab=XO4}
 C {devices/lab_pin.sym} 1740 200 0 1 {name=l416 lab=XO4}
 C {devices/lab_pin.sym} 1700 200 0 0 {name=l417 lab=CO4}
 C {devices/lab_pin.sym} 1740 230 0 1 {name=l418 lab=Y4}
-C {devices/capa.sym} 1600 400 0 0 {name=CG4 m=1 value=150f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1600 370 0 1 {name=l421 lab=G4}
-C {devices/lab_pin.sym} 1600 430 0 1 {name=l422 lab=VSS}
-T {gate line across both wells, wire estimate} 1560 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 0 0 0 {name=CWR m=1 value=4p footprint=1206 device="well estimate"}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l901 lab=VR}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l902 lab=VSS}
-C {devices/capa.sym} 2300 0 0 0 {name=CWC m=1 value=5p footprint=1206 device="well estimate"}
-C {devices/lab_pin.sym} 2300 -30 0 1 {name=l903 lab=VC}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l904 lab=VSS}
-T {n-well to substrate, about 40000 and 48000 um2 of well with edges} 2050 60 0 0 0.2 0.2 {}

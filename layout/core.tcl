@@ -1,0 +1,295 @@
+# ------------------------------------------------------------------
+# core.tcl  translinear core, two wells in common centroid
+# ------------------------------------------------------------------
+
+# ==================================================================
+# Sizes
+# ==================================================================
+set finger      750      ;# um, translinear finger width
+set length      0.5
+set in_units    10       ;# per Min, a unit is two fingers S D S
+set out_units   12       ;# per Mout
+set order       {1 2 3 4}
+set cascode_w   50       ;# um per cascode finger
+set cascode_l   0.35
+set cascode_nf  4
+set out         build/layout/core
+
+# ==================================================================
+# Rules and pitches
+# ==================================================================
+set column   0.29        ;# contacted source or drain
+set tap      0.41
+set gap      0.30        ;# diffusion to tap
+set well     0.18        ;# well over diffusion or tap
+set pitch    1.2         ;# bus rows
+set bus      0.6
+set cut_pitch 2.0
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# Contacted stripe of diffusion or tap, metal 1 from y1 to y2.  The
+# cuts are spaced out because Magic reads a full stripe of cuts on
+# every finger back from GDS far too slowly.
+proc stripe {diff contact x width y1 y2} {
+    set center [expr {$x + $width / 2.0}]
+    rect $diff $x $y1 [expr {$x + $width}] $y2
+    rect li [expr {$center - 0.085}] [expr {$y1 - 0.02}] [expr {$center + 0.085}] [expr {$y2 + 0.02}]
+    for {set y [expr {$y1 + 0.06}]} {$y + 0.23 <= $y2} {set y [expr {$y + $::cut_pitch}]} {
+        rect $contact [expr {$center - 0.085}] $y [expr {$center + 0.085}] [expr {$y + 0.17}]
+        rect mcon [expr {$center - 0.085}] $y [expr {$center + 0.085}] [expr {$y + 0.17}]
+    }
+    rect m1 [expr {$center - 0.13}] $y1 [expr {$center + 0.13}] $y2
+    return $center
+}
+
+# metal 1 run from a stripe or gate to a metal 2 bus, with its via
+proc drop {center y_from bus_y1 bus_y2} {
+    set low  [expr {min($y_from, $bus_y1)}]
+    set high [expr {max($y_from, $bus_y2)}]
+    rect m1 [expr {$center - 0.13}] $low [expr {$center + 0.13}] $high
+    rect via1 [expr {$center - 0.13}] [expr {$bus_y1 + 0.17}] [expr {$center + 0.13}] [expr {$bus_y2 - 0.17}]
+}
+
+# gate with its poly contact on the side dir (1 above, -1 below)
+proc gate {type x len y1 y2 dir} {
+    set center [expr {$x + $len / 2.0}]
+    rect $type $x $y1 [expr {$x + $len}] $y2
+    if {$dir > 0} {
+        set edge $y2
+        rect poly $x [expr {$y1 - 0.13}] [expr {$x + $len}] $y1
+    } else {
+        set edge $y1
+        rect poly $x $y2 [expr {$x + $len}] [expr {$y2 + 0.13}]
+    }
+    set near [expr {$edge + $dir * 0.33}]
+    set far  [expr {$edge + $dir * 0.50}]
+    rect poly $x $edge [expr {$x + $len}] [expr {$edge + $dir * 0.58}]
+    rect li [expr {$center - 0.085}] [expr {$edge + $dir * 0.25}] [expr {$center + 0.085}] [expr {$edge + $dir * 0.60}]
+    rect pc [expr {$center - 0.085}] $near [expr {$center + 0.085}] $far
+    return $center
+}
+
+# ==================================================================
+# Translinear well
+# ==================================================================
+# The well holds groups of eight units, each group a palindrome of a
+# rotation of the order, so every device has the same centroid and
+# takes each place in a group equally.  An n-tap column stands
+# between groups to keep every diffusion within 15 um of a tap, and
+# every group ends in a dummy finger on each side.
+proc translinear {x0 units well_net drain_prefix bus_top} {
+    global finger length column tap gap well order pitch bus
+    set y2 $finger
+    set source_bus [list [expr {$bus_top - 1.5}] $bus_top]
+    set step [expr {$length + $column}]
+    set groups [expr {$units / 2}]
+    set x $x0
+    set sources {}
+    set drains {}
+    set gates {}
+
+    for {set group 0} {$group < $groups} {incr group} {
+        lappend sources [stripe nsd nsc $x $tap 0 $y2]
+        set x [expr {$x + $tap + $gap}]
+        set shift [expr {$group % [llength $order]}]
+        set turn [concat [lrange $order $shift end] [lrange $order 0 [expr {$shift - 1}]]]
+        set pattern [concat $turn [lreverse $turn]]
+
+        set outer [stripe pdiff pdc $x $column 0 $y2]
+        lappend sources $outer
+        set x [expr {$x + $column}]
+        set dummy [gate pfethvt $x $length 0 $y2 1]
+        rect li [expr {$outer - 0.085}] [expr {$y2 - 0.1}] [expr {$dummy + 0.085}] [expr {$y2 + 0.60}]
+        set x [expr {$x + $length}]
+        lappend sources [stripe pdiff pdc $x $column 0 $y2]
+        set x [expr {$x + $column}]
+
+        foreach device $pattern {
+            lappend gates [list [gate pfethvt $x $length 0 $y2 1] $device]
+            set x [expr {$x + $length}]
+            lappend drains [list [stripe pdiff pdc $x $column 0 $y2] $device]
+            set x [expr {$x + $column}]
+            lappend gates [list [gate pfethvt $x $length 0 $y2 1] $device]
+            set x [expr {$x + $length}]
+            lappend sources [stripe pdiff pdc $x $column 0 $y2]
+            set x [expr {$x + $column}]
+        }
+
+        set dummy [gate pfethvt $x $length 0 $y2 1]
+        set x [expr {$x + $length}]
+        set outer [stripe pdiff pdc $x $column 0 $y2]
+        lappend sources $outer
+        rect li [expr {$dummy - 0.085}] [expr {$y2 - 0.1}] [expr {$outer + 0.085}] [expr {$y2 + 0.60}]
+        set x [expr {$x + $column + $gap}]
+    }
+    lappend sources [stripe nsd nsc $x $tap 0 $y2]
+    set x [expr {$x + $tap}]
+    rect nwell [expr {$x0 - $well}] [expr {-$well}] [expr {$x + $well}] [expr {$y2 + $well}]
+
+    # source straps, symmetric for every unit
+    rect m2 $x0 [lindex $source_bus 0] $x $bus_top
+    foreach center $sources {
+        drop $center 0 {*}$source_bus
+    }
+    pin $well_net m2 $x0 [lindex $source_bus 0] $x $bus_top
+
+    # drain buses
+    foreach device $order {
+        set top [expr {$bus_top - 1.5 - $device * $pitch}]
+        rect m2 $x0 [expr {$top - $bus}] $x $top
+        pin $drain_prefix$device m2 $x0 [expr {$top - $bus}] $x $top
+    }
+    foreach item $drains {
+        lassign $item center device
+        set top [expr {$bus_top - 1.5 - $device * $pitch}]
+        drop $center 0 [expr {$top - $bus}] $top
+    }
+
+    # gate stubs to the gate lines above
+    foreach item $gates {
+        lassign $item center device
+        set bottom [expr {$y2 + 1.5 + ($device - 1) * $pitch}]
+        rect mcon [expr {$center - 0.085}] [expr {$y2 + 0.33}] [expr {$center + 0.085}] [expr {$y2 + 0.50}]
+        drop $center [expr {$y2 + 0.27}] $bottom [expr {$bottom + $bus}]
+    }
+    return $x
+}
+
+# ==================================================================
+# Cascode in its own well
+# ==================================================================
+# Sources and taps join on metal 2 above the device and rise on metal 3
+# to the drain bus of their translinear device.
+proc cascode {x0 y_top source_y1 source_y2 source drain gate_net} {
+    global cascode_w cascode_l cascode_nf column tap gap well
+    set y1 [expr {$y_top - $cascode_w}]
+    set x $x0
+    set sources {}
+    set drains {}
+    set gates {}
+
+    lappend sources [stripe nsd nsc $x $tap $y1 $y_top]
+    set x [expr {$x + $tap + $gap}]
+    set first $x
+    for {set index 0} {$index <= $cascode_nf} {incr index} {
+        set center [stripe pdiff pdc $x $column $y1 $y_top]
+        if {$index % 2} {
+            lappend drains $center
+        } else {
+            lappend sources $center
+        }
+        set x [expr {$x + $column}]
+        if {$index < $cascode_nf} {
+            lappend gates [gate pfetlvt $x $cascode_l $y1 $y_top -1]
+            set x [expr {$x + $cascode_l}]
+        }
+    }
+    set x [expr {$x + $gap}]
+    lappend sources [stripe nsd nsc $x $tap $y1 $y_top]
+    set x [expr {$x + $tap}]
+    rect nwell [expr {$x0 - $well}] [expr {$y1 - $well}] [expr {$x + $well}] [expr {$y_top + $well}]
+
+    # gate strip and its pad beside the first source
+    set pad [expr {$first - 0.3}]
+    rect li [expr {$pad - 0.085}] [expr {$y1 - 0.60}] [expr {[lindex $gates end] + 0.085}] [expr {$y1 - 0.25}]
+    rect mcon [expr {$pad - 0.085}] [expr {$y1 - 0.50}] [expr {$pad + 0.085}] [expr {$y1 - 0.33}]
+    rect m1 [expr {$pad - 0.13}] [expr {$y1 - 0.64}] [expr {$pad + 0.13}] [expr {$y1 - 0.27}]
+    pin $gate_net m1 [expr {$pad - 0.13}] [expr {$y1 - 0.64}] [expr {$pad + 0.13}] [expr {$y1 - 0.27}]
+
+    # drain strap below
+    set low [expr {$y1 - 1.2}]
+    rect m2 $first [expr {$low - $::bus}] [expr {$x - $tap - $gap}] $low
+    foreach center $drains {
+        drop $center $y1 [expr {$low - $::bus}] $low
+    }
+    pin $drain m2 $first [expr {$low - $::bus}] [expr {$x - $tap - $gap}] $low
+
+    # source strap above, up on metal 3
+    set high [expr {$y_top + 0.4}]
+    rect m2 $x0 $high $x [expr {$high + $::bus}]
+    foreach center $sources {
+        drop $center $y_top $high [expr {$high + $::bus}]
+    }
+    set riser [expr {($x0 + $x) / 2.0}]
+    rect m3 [expr {$riser - 0.21}] $high [expr {$riser + 0.21}] $source_y2
+    rect via2 [expr {$riser - 0.14}] [expr {$high + 0.16}] [expr {$riser + 0.14}] [expr {$high + 0.44}]
+    rect via2 [expr {$riser - 0.14}] [expr {$source_y1 + 0.16}] [expr {$riser + 0.14}] [expr {$source_y2 - 0.16}]
+    return $x
+}
+
+# ==================================================================
+# Core
+# ==================================================================
+load core
+snap internal
+box values 0 0 0 0
+
+set bus_top -1.0
+set vr_right [translinear 0 $in_units VR XI $bus_top]
+set vc_left  [expr {$vr_right + 2.0}]
+set vc_right [translinear $vc_left $out_units VC XO $bus_top]
+
+# gate lines across both wells
+foreach device $order {
+    set bottom [expr {$finger + 1.5 + ($device - 1) * $pitch}]
+    rect m2 0 $bottom $vc_right [expr {$bottom + $bus}]
+    pin G$device m2 0 $bottom $vc_right [expr {$bottom + $bus}]
+}
+
+# cascodes under their devices
+set lowest [expr {$bus_top - 1.5 - [llength $order] * $pitch - $bus}]
+set cascode_top [expr {$lowest - 1.4}]
+foreach {left right inputs} [list 0 $vr_right 1 $vc_left $vc_right 0] {
+    set span [expr {($right - $left) / [llength $order]}]
+    foreach device $order {
+        set x [expr {$left + ($device - 0.5) * $span - 2.3}]
+        set top [expr {$bus_top - 1.5 - $device * $pitch}]
+        if {$inputs} {
+            cascode $x $cascode_top [expr {$top - $bus}] $top XI$device D$device CI$device
+        } else {
+            cascode $x $cascode_top [expr {$top - $bus}] $top XO$device Y$device CO$device
+        }
+    }
+}
+
+# substrate ring on VSS
+set ring_left   -2.0
+set ring_right  [expr {$vc_right + 2.0}]
+set ring_bottom [expr {$cascode_top - $cascode_w - 3.5}]
+set ring_top    [expr {$finger + 1.5 + [llength $order] * $pitch + 1.0}]
+set ring_inner  [expr {$ring_right - $tap}]
+stripe psd psc $ring_left $tap $ring_bottom $ring_top
+stripe psd psc $ring_inner $tap $ring_bottom $ring_top
+foreach y [list $ring_bottom [expr {$ring_top - $tap}]] {
+    rect psd $ring_left $y $ring_right [expr {$y + $tap}]
+    rect li $ring_left [expr {$y + 0.12}] $ring_right [expr {$y + 0.29}]
+    for {set x [expr {$ring_left + 0.12}]} {$x + 0.29 <= $ring_right} {set x [expr {$x + $cut_pitch}]} {
+        rect psc $x [expr {$y + 0.12}] [expr {$x + 0.17}] [expr {$y + 0.29}]
+        rect mcon $x [expr {$y + 0.12}] [expr {$x + 0.17}] [expr {$y + 0.29}]
+    }
+    rect m1 $ring_left [expr {$y + 0.075}] $ring_right [expr {$y + 0.335}]
+}
+pin VSS m1 $ring_left $ring_bottom [expr {$ring_left + $tap}] $ring_top
+
+# ==================================================================
+# Output
+# ==================================================================
+select top cell
+puts "core area: [format %.0f [expr {($ring_right - $ring_left) * ($ring_top - $ring_bottom)}]] um2"
+save $out
+gds write $out
+quit -noprompt
