@@ -6,7 +6,7 @@
 
 .subckt bias VDD VSS IREF VRS VRF VC NB1 NB2 NB3 NB4 PB1 PB2 PB3 PB4
 + NBB VBN VD0 CI CO
-xitot    VDD IREF VC VBP itot
+xitot    VDD IREF VC VBP VSS itot
 xrail    VDD VSS VRS VRF NBR rail
 xbiasgen VDD VSS IREF VRS VC NB1 NB2 NB3 NB4 PB1 PB2 PB3 PB4 NBR NBB
 + VBN VBP VD0 CI CO biasgen

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=IREF}
 C {devices/opin.sym} -200 60 0 0 {name=p3 lab=VC}
 C {devices/ipin.sym} -200 90 0 0 {name=p4 lab=VBP}
+C {devices/iopin.sym} -200 120 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MI L=2.5 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
