@@ -3,6 +3,10 @@
 # ------------------------------------------------------------------
 CELLS   := conveyor core itot rail biasgen mirror buffer
 CONFIG  := signoff/chunorm.toml
+CONFIGS := signoff/chunorm.toml signoff/core.toml
+LAYOUTS := core itot
+MAGIC   := magic -dnull -noconsole \
+           -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITLIB  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
@@ -60,14 +64,38 @@ test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-check: netlist test signoff
+check: netlist layout test
+	@rm -f build/verdicts
+	@for config in $(CONFIGS); do \
+	  if signoff run $$config; then verdict=pass; else verdict=fail; fi; \
+	  echo "$$config: $$verdict" >> build/verdicts; \
+	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@cat build/verdicts
+	@! grep -q ': fail$$' build/verdicts
+
+# ==================================================================
+# Layout
+# ==================================================================
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# Magic leaves a script error at its prompt, so stdin is closed and
+# the cell must be written anew.
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q 'area' build/layout/$*.log && test -f $@ || { tail build/layout/$*.log; exit 1; }
+	@grep 'area' build/layout/$*.log
+
+lvs pex: netlist layout
+	signoff extract signoff/core.toml $(LAYOUTS)
 
 # ==================================================================
 # Parts not built yet
 # ==================================================================
-sweep-long layout lvs pex model datasheet:
+sweep-long model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

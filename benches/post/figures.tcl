@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|mc|steps|rssi|settle|startup|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|steps|rssi|settle|startup|power|loop \[folder\]"
     exit 2
 }
 
@@ -33,7 +33,7 @@ proc data {name} {
 # Figures per bench
 # ==================================================================
 switch -- $bench {
-    share - share_low {
+    share - share_low - core {
         set rows [measure::read_rows [data share.dat] point 8]
         emit err_pct [measure::share_error $rows]
         if {$bench eq "share_low"} {
