@@ -7,8 +7,8 @@
 # ==================================================================
 set finger      750      ;# um, translinear finger width
 set length      0.5
-set in_units    10       ;# per Min, a unit is two fingers S D S
-set out_units   12       ;# per Mout
+set in_units    10       ;# per Min, even, a unit is two fingers S D S
+set out_units   12       ;# per Mout, even
 set order       {1 2 3 4}
 set cascode_w   50       ;# um per cascode finger
 set cascode_l   0.35
@@ -18,13 +18,13 @@ set out         build/layout/core
 # ==================================================================
 # Rules and pitches
 # ==================================================================
-set column   0.29        ;# contacted source or drain
-set tap      0.41
-set gap      0.30        ;# diffusion to tap
-set well     0.18        ;# well over diffusion or tap
-set pitch    1.2         ;# bus rows
-set bus      0.6
-set cut_pitch 2.0
+set column      0.29     ;# contacted source or drain
+set tap         0.41
+set gap         0.30     ;# diffusion to tap
+set well        0.18     ;# well over diffusion or tap
+set pitch       1.2      ;# bus rows
+set bus         0.6
+set cut_pitch   2.0
 
 proc um {value} {
     return [format %.3fum $value]
@@ -95,7 +95,6 @@ proc translinear {x0 units well_net drain_prefix bus_top} {
     global finger length column tap gap well order pitch bus
     set y2 $finger
     set source_bus [list [expr {$bus_top - 1.5}] $bus_top]
-    set step [expr {$length + $column}]
     set groups [expr {$units / 2}]
     set x $x0
     set sources {}
@@ -236,7 +235,6 @@ proc cascode {x0 y_top source_y1 source_y2 source drain gate_net} {
 # ==================================================================
 load core
 snap internal
-box values 0 0 0 0
 
 set bus_top -1.0
 set vr_right [translinear 0 $in_units VR XI $bus_top]
@@ -288,7 +286,6 @@ pin VSS m1 $ring_left $ring_bottom [expr {$ring_left + $tap}] $ring_top
 # ==================================================================
 # Output
 # ==================================================================
-select top cell
 puts "core area: [format %.0f [expr {($ring_right - $ring_left) * ($ring_top - $ring_bottom)}]] um2"
 save $out
 gds write $out

@@ -16,12 +16,12 @@ set out         build/layout/itot
 # ==================================================================
 # Rules and pitches
 # ==================================================================
-set column    0.29
-set tap       0.41
-set gap       0.30
-set well      0.18
-set bus       0.6
-set cut_pitch 2.0
+set column      0.29
+set tap         0.41
+set gap         0.30
+set well        0.18
+set bus         0.6
+set cut_pitch   2.0
 
 proc um {value} {
     return [format %.3fum $value]
@@ -116,7 +116,6 @@ set vdd_bus  [list [expr {$y2 + 2.0}] [expr {$y2 + 3.0}]]
 set iref_bus [list [expr {$y2 + 3.6}] [expr {$y2 + 4.2}]]
 set in_bus   [list -2.1 -1.5]
 set out_bus  [list -3.3 -2.7]
-set step [expr {$length + $column}]
 set x 0.0
 set sources {}
 set drains {}
