@@ -153,3 +153,72 @@ the input pair 20 mV of VDS. The load and the second stage became
 pfet_01v8_lvt. The next cut drew 3.0 to 3.5 uA with a 0.69 to 0.77 MHz
 unity-gain frequency, so the output sink went from 24 to 21 units and
 the Miller capacitor from 1.5 to 1.2 pF.
+
+14. Translinear devices at L = 0.35 um
+======================================
+
+In the core testbench (``benches/blocks/core.sp``, schematic, passive
+cascodes) the hvt devices at L = 0.35 um and W/L = 30 000 read 3.9% at
+tt, 5.9% at ss_cold and 3.5% at ff_hot, against 2.5%, 4.0% and 1.5% at
+L = 0.5 um. The shorter device bends more at the 1 uA end (``make
+gmid``). A wider L = 0.35 um device at W/L 43 000 read 3.0% and 4.7%.
+The devices stay at L = 0.5 um, and each gate line carries 38 to
+42 pF (design notes, section 1).
+
+15. Translinear devices as many instances
+=========================================
+
+With Min and Mout as 100 and 120 instances of W = 100 um, the share
+bench read 15.5% at tt, with the 0.33 nA outputs high. Every BSIM4
+instance carries the card's gbmin of 1e-12 S across its drain junction,
+about 0.5 pA per instance at the VSD of a passive cascode. The devices
+became 10 and 12 units of two 750 um fingers. The extracted core has
+one instance per finger (20 and 24), so the drawn core reads 0.14
+points above its schematic at tt (entry 19).
+
+16. Gate-line loop with a smaller integrator
+============================================
+
+``loop_conveyor`` (tt, schematic) went unstable once CD was cut for a
+faster gate-line loop. With CD at 8.5 pF and a 47 kOhm zero the D loop
+had -1, -6 and -32 degrees at 1, 10 and 100 nA, because the input
+drain regulator crossed at the same frequency as the D loop and Min's
+drain pole. The regulator got 5 pF on its output and a tail of 0.1
+times the channel current, which gives it about 90 degrees. The D loop
+was then limited by its three poles (the integrator, Min's drain node
+of about 8 pF, and the driver's output):
+
+- CD 17 pF with a 24 kOhm zero: 39, 36 and 16 degrees at 1, 10 and
+  100 nA.
+- CD 30 pF with a 14 to 45 kOhm zero: 59 degrees at 1 nA, 5 to 31
+  degrees at 1 uA. A 4 uA follower did not help.
+- CD 40 pF with a 10 kOhm zero: 51.5 to 57.2 degrees over the corners
+  (kept).
+
+The crossover at 250 nA is about 0.3 Mrad/s, against the 0.9 Mrad/s
+that a 6 us gate-line settling needs. Min's drain node is about 8 pF at
+L = 0.5 um, not the 4.6 pF budgeted, and a regulator fast enough to
+lift that pole would need about the channel's own current.
+
+17. Drawn core first cuts
+=========================
+
+``make layout`` and ``signoff extract`` met these on the way:
+
+- Extraction of the core did not finish in 12 minutes. A solid stripe
+  of contacts along every 750 um finger made about a million cuts,
+  which Magic reads slowly from GDS. The cuts are now placed every
+  2 um, with local interconnect and metal 1 continuous. Extraction
+  takes 2.5 minutes.
+- LVS of the Itot source merged its drain nodes with VDD. The cascode
+  taps were strapped to their sources as in the core, but in the Itot
+  source the cascodes share the VDD well. Their taps now reach VDD
+  through the well only.
+- Magic's full DRC found licon.2 and mcon.2 spacing faults at the Itot
+  ring corners and met1.6 minimum area at the core's cascode gate pads.
+  The ring cuts start 0.6 um from the corners and the pads are 0.37 um
+  long.
+- The drawn core takes 0.146 mm2 against a budget of 0.12 mm2. The 198
+  fingers of 750 um fill 0.117 mm2, the n-tap columns that the 15 um
+  latch-up rule needs between groups take about 0.010 mm2, and the
+  cascode row another 0.010 mm2. Not fixed.

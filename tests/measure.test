@@ -203,6 +203,38 @@ test settle-figure-short {a final file without the step down fails} -setup {
     catch {exec tclsh $figures settle $folder}
 } -result 1
 
+test power-figure {block powers add up to the total} -setup {
+    set folder [makeDirectory power_case]
+    set handle [open [file join $folder power.dat] w]
+    foreach time {0 1e-4 2e-4} {
+        puts $handle "$time -1e-6 $time -2e-5 $time -3e-6 $time -4e-6"
+    }
+    close $handle
+    set handle [open [file join $folder power.dat.window] w]
+    puts $handle "window 1e-4 2e-4 2.0"
+    close $handle
+} -body {
+    set output [exec tclsh $figures power $folder]
+    foreach name {p_bias_uw p_conveyor_uw p_mirror_uw p_buffer_uw p_uw} {
+        regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
+    }
+    list [near $figure(p_bias_uw) 2.0] [near $figure(p_conveyor_uw) 40.0] \
+         [near $figure(p_mirror_uw) 6.0] [near $figure(p_buffer_uw) 8.0] \
+         [near $figure(p_uw) 56.0]
+} -result {1 1 1 1 1}
+
+test power-columns {a data file with one supply column fails} -setup {
+    set folder [makeDirectory power_short]
+    set handle [open [file join $folder power.dat] w]
+    puts $handle "0 -1e-6\n1e-4 -1e-6\n2e-4 -1e-6"
+    close $handle
+    set handle [open [file join $folder power.dat.window] w]
+    puts $handle "window 1e-4 2e-4 2.0"
+    close $handle
+} -body {
+    catch {exec tclsh $figures power $folder}
+} -result 1
+
 test window-known {a window keeps the samples inside it} -body {
     lassign [measure::window {0 1 2 3 4} {{10 11 12 13 14}} 1 3] times waves
     list $times $waves

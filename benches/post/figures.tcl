@@ -98,11 +98,18 @@ switch -- $bench {
         emit t_us [expr {1e6 * [measure::settle_time $times $waves $start 0.05 $finals]}]
     }
     power {
-        lassign [measure::read_wrdata [data power.dat] 1] times waves
+        # one supply column per block group, the total is the row
+        set blocks {bias conveyor mirror buffer}
+        lassign [measure::read_wrdata [data power.dat] [llength $blocks]] times waves
         set window [lindex [measure::read_rows [data power.dat.window] window 3] 0]
         lassign $window from to supply
-        set current [measure::average $times [lindex $waves 0] $from $to]
-        emit p_uw [expr {1e6 * abs($current) * $supply}]
+        set total 0.0
+        foreach block $blocks wave $waves {
+            set watts [expr {abs([measure::average $times $wave $from $to]) * $supply}]
+            set total [expr {$total + $watts}]
+            emit p_${block}_uw [expr {1e6 * $watts}]
+        }
+        emit p_uw [expr {1e6 * $total}]
     }
     loop {
         set worst ""
