@@ -8,7 +8,8 @@
 * ==================================================================
 .subckt chunorm VDD VSS VREF IREF IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 RSSI
 xopen VDD VSS VREF IREF IN1 IN2 IN3 IN4 IN1 IN2 IN3 IN4
-+ G1 G2 G3 G4 G1 G2 G3 G4 VR VR OUT1 OUT2 OUT3 OUT4 RSSI RSSI chunorm_open
++ G1 G2 G3 G4 G1 G2 G3 G4 VR VR OUT1 OUT2 OUT3 OUT4 RSSI RSSI
++ RO1 RO2 RO3 RO4 RO1 RO2 RO3 RO4 chunorm_open
 .ends chunorm
 
 * ==================================================================
@@ -18,8 +19,10 @@ xopen VDD VSS VREF IREF IN1 IN2 IN3 IN4 IN1 IN2 IN3 IN4
 * GDn/Gn      conveyor driver output and core gate line (D loop)
 * VRS/VRF     rail follower source and shunt drain (rail loop)
 * RSSI/RSSIN  buffer output and inverting input (buffer loop)
+* ROn/COn     output regulator and output cascode gate (regulator loop)
 .subckt chunorm_open VDD VSS VREF IREF INS1 INS2 INS3 INS4 INF1 INF2 INF3 INF4
 + GD1 GD2 GD3 GD4 G1 G2 G3 G4 VRS VRF OUT1 OUT2 OUT3 OUT4 RSSI RSSIN
++ RO1 RO2 RO3 RO4 CO1 CO2 CO3 CO4
 
 * bias, Itot and rail
 xbias VDD VSS IREF VRS VRF VC NB1 NB2 NB3 NB4 PB1 PB2 PB3 PB4 NBB VBN VD0
@@ -31,15 +34,15 @@ xconveyor2 VDD VSS VREF VD0 INS2 INF2 D2 GD2 NB2 PB2 conveyor
 xconveyor3 VDD VSS VREF VD0 INS3 INF3 D3 GD3 NB3 PB3 conveyor
 xconveyor4 VDD VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 conveyor
 
-* translinear core, cascode gates on the shared Vsh levels
-xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI CI CI CI CO CO CO CO
+* translinear core, input cascode gates on the shared Vsh level
+xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI CI CI CI CO1 CO2 CO3 CO4
 + XI1 XI2 XI3 XI4 XO1 XO2 XO3 XO4 VSS core
 
-* output mirrors
-xmirror1 Y1 OUT1 VBN VSS mirror
-xmirror2 Y2 OUT2 VBN VSS mirror
-xmirror3 Y3 OUT3 VBN VSS mirror
-xmirror4 Y4 OUT4 VBN VSS mirror
+* output mirrors and output cascode regulators
+xmirror1 Y1 OUT1 VBN VSS VDD VC XO1 RO1 mirror
+xmirror2 Y2 OUT2 VBN VSS VDD VC XO2 RO2 mirror
+xmirror3 Y3 OUT3 VBN VSS VDD VC XO3 RO3 mirror
+xmirror4 Y4 OUT4 VBN VSS VDD VC XO4 RO4 mirror
 
 * RSSI buffer
 xbuffer VDD VSS VC RSSIN RSSI NBB buffer

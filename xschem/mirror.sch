@@ -4,12 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {mirror.sch  low-voltage cascode NMOS output mirror} -200 -300 0 0 0.5 0.5 {}
-C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -300 -180 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=VBN}
-C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=6 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror.sch  output mirror and output cascode regulator} -200 -700 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -300 -580 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} -300 -560 0 0 {name=p3 lab=VBN}
+C {devices/iopin.sym} -300 -540 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=VDD}
+C {devices/ipin.sym} -300 -500 0 0 {name=p6 lab=VC}
+C {devices/ipin.sym} -300 -480 0 0 {name=p7 lab=XO}
+C {devices/opin.sym} -300 -460 0 0 {name=p8 lab=RO}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=8 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 lab=source_in}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l3 lab=VSS}
@@ -17,11 +21,11 @@ C {devices/lab_pin.sym} 20 100 0 1 {name=l4 lab=VSS}
 T {80 um2 per side holds the 250 nA copy near 1.5% sigma} 60 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MC1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l5 lab=IN}
-C {devices/lab_pin.sym} -20 -50 0 0 {name=l6 lab=VBN}
+C {devices/lab_pin.sym} -20 -50 0 0 {name=l6 lab=VBI}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l7 lab=source_in}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l8 lab=VSS}
 T {wide and short, so its VGS stays below the mirror's} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=6 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=8 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l9 lab=source_out}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l11 lab=VSS}
@@ -29,17 +33,63 @@ C {devices/lab_pin.sym} 420 100 0 1 {name=l12 lab=VSS}
 T {matched to M1} 460 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MC2 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l13 lab=OUT}
-C {devices/lab_pin.sym} 380 -50 0 0 {name=l14 lab=VBN}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l14 lab=VBI}
 C {devices/lab_pin.sym} 420 -20 0 1 {name=l15 lab=source_out}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l16 lab=VSS}
 T {matched to MC1} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=VBN}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=VBN}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
-T {VBN diode, a quarter of the 100 nA line} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MBI L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -80 0 1 {name=l17 lab=VBI}
+C {devices/lab_pin.sym} 780 -50 0 0 {name=l18 lab=VBI}
+C {devices/lab_pin.sym} 820 -20 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 820 -50 0 1 {name=l20 lab=VSS}
+T {own cascode bias, 1/25 of the channel current at 1/250 of MC1's W/L, holds VDS of M1 near 3 UT} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MB L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l21 lab=VBN}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l22 lab=VBN}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l24 lab=VSS}
+T {load of the shared VBN line, a quarter of 100 nA} 860 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MT L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l25 lab=tail}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l26 lab=IN}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l28 lab=VSS}
+T {tail a fifth of the channel current, so the loop scales with it} 1360 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MR L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -180 0 1 {name=l29 lab=P}
+C {devices/lab_pin.sym} 1280 -150 0 0 {name=l30 lab=VC}
+C {devices/lab_pin.sym} 1320 -120 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} 1320 -150 0 1 {name=l32 lab=VSS}
+T {reference side} 1360 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=MA L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -180 0 1 {name=l33 lab=RO}
+C {devices/lab_pin.sym} 1680 -150 0 0 {name=l34 lab=XO}
+C {devices/lab_pin.sym} 1720 -120 0 1 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 1720 -150 0 1 {name=l36 lab=VSS}
+T {16 times MR's W/L at a quarter of its current, XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=l38 lab=P}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l39 lab=P}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l40 lab=VDD}
+T {four units} 1360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MP2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l42 lab=P}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l43 lab=RO}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l44 lab=VDD}
+T {one unit} 1760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MP3 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -430 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l46 lab=P}
+C {devices/lab_pin.sym} 2120 -370 0 1 {name=l47 lab=VBI}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=l48 lab=VDD}
+T {one unit into the cascode bias} 2160 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 120 0 0 {name=l49 lab=RO}
+C {devices/lab_pin.sym} 1700 180 0 0 {name=l50 lab=VC}
+T {sets the regulator pole below the cascode's own, gm over C of the drain node} 1760 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 300 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 200 270 0 1 {name=l21 lab=OUT}
-C {devices/lab_pin.sym} 200 330 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 200 270 0 1 {name=l51 lab=OUT}
+C {devices/lab_pin.sym} 200 330 0 1 {name=l52 lab=VSS}
 T {output route to the next stage, wire estimate} 240 290 0 0 0.2 0.2 {}
