@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 780 150 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l24 lab=VSS}
 T {load of the shared VBN line, a quarter of 100 nA} 860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MT L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MT L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l26 lab=IN}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l27 lab=VSS}
@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 1680 -400 0 0 {name=l42 lab=P}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l43 lab=RO}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l44 lab=VDD}
 T {one unit} 1760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MP3 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MP3 L=2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -430 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 2080 -400 0 0 {name=l46 lab=P}
 C {devices/lab_pin.sym} 2120 -370 0 1 {name=l47 lab=VBI}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l48 lab=VDD}
 T {one unit into the cascode bias} 2160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l49 lab=RO}
 C {devices/lab_pin.sym} 1700 180 0 0 {name=l50 lab=VC}
 T {sets the regulator pole below the cascode's own, gm over C of the drain node} 1760 140 0 0 0.2 0.2 {}
