@@ -39,10 +39,10 @@ xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI CI CI CI CO1 CO2 CO3 CO4
 + XI1 XI2 XI3 XI4 XO1 XO2 XO3 XO4 VSS core
 
 * output mirrors and output cascode regulators
-xmirror1 Y1 OUT1 VBN VSS VDD VC XO1 RO1 mirror
-xmirror2 Y2 OUT2 VBN VSS VDD VC XO2 RO2 mirror
-xmirror3 Y3 OUT3 VBN VSS VDD VC XO3 RO3 mirror
-xmirror4 Y4 OUT4 VBN VSS VDD VC XO4 RO4 mirror
+xmirror1 Y1 OUT1 VBN VSS VDD VC XO1 RO1 G1 mirror
+xmirror2 Y2 OUT2 VBN VSS VDD VC XO2 RO2 G2 mirror
+xmirror3 Y3 OUT3 VBN VSS VDD VC XO3 RO3 G3 mirror
+xmirror4 Y4 OUT4 VBN VSS VDD VC XO4 RO4 G4 mirror
 
 * RSSI buffer
 xbuffer VDD VSS VC RSSIN RSSI NBB buffer

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=VDD}
 C {devices/ipin.sym} -300 -500 0 0 {name=p6 lab=VC}
 C {devices/ipin.sym} -300 -480 0 0 {name=p7 lab=XO}
 C {devices/opin.sym} -300 -460 0 0 {name=p8 lab=RO}
+C {devices/ipin.sym} -300 -440 0 0 {name=p9 lab=G}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=8 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 lab=source_in}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=IN}
@@ -87,8 +88,8 @@ C {devices/lab_pin.sym} 2120 -400 0 1 {name=l48 lab=VDD}
 T {one unit into the cascode bias} 2160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l49 lab=RO}
-C {devices/lab_pin.sym} 1700 180 0 0 {name=l50 lab=VC}
-T {sets the regulator pole below the cascode's own, gm over C of the drain node} 1760 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 180 0 0 {name=l50 lab=G}
+T {returned to the gate line, so the cascode gate follows it and XO stays put in a step; slow regulator pole} 1760 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 300 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l51 lab=OUT}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l52 lab=VSS}
