@@ -43,49 +43,49 @@ C {devices/lab_pin.sym} 820 -80 0 1 {name=l17 lab=VBI}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l18 lab=VBI}
 C {devices/lab_pin.sym} 820 -20 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l20 lab=VSS}
-T {own cascode bias, 1/25 of the channel current at 1/250 of MC1's W/L, holds VDS of M1 near 3 UT} 860 -60 0 0 0.2 0.2 {}
+T {own cascode bias, 0.12 of the channel current at 1/1900 of MC1's W/L, holds VDS of M1 near 4 UT} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MB L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l21 lab=VBN}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l24 lab=VSS}
-T {load of the shared VBN line, a quarter of 100 nA} 860 140 0 0 0.2 0.2 {}
+T {VBN diode, a quarter of the 100 nA line, reference of the tail clamp} 860 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=MLIM L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 20 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 1320 80 0 1 {name=l27 lab=limit}
 C {devices/lab_pin.sym} 1320 50 0 1 {name=l28 lab=VSS}
 T {caps the tail near 10 nA, so the pair spans fewer decades and XO moves less} 1360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MT L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MT L=8 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 220 0 1 {name=l29 lab=limit}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l30 lab=IN}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l32 lab=VSS}
-T {tail a fifth of the channel current, so the loop scales with it} 1360 240 0 0 0.2 0.2 {}
+T {tail a seventh of the channel current, so the loop scales with it} 1360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -180 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l34 lab=VC}
 C {devices/lab_pin.sym} 1320 -120 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1320 -150 0 1 {name=l36 lab=VSS}
 T {reference side} 1360 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=MA L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=MA L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -180 0 1 {name=l37 lab=RO}
 C {devices/lab_pin.sym} 1680 -150 0 0 {name=l38 lab=XO}
 C {devices/lab_pin.sym} 1720 -120 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1720 -150 0 1 {name=l40 lab=VSS}
-T {16 times MR's W/L at a quarter of its current, XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {64 times MR's W/L at its current, XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l42 lab=P}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l43 lab=P}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l44 lab=VDD}
-T {four units} 1360 -410 0 0 0.2 0.2 {}
+T {1:1, so RO is pulled up by the whole tail} 1360 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MP2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l46 lab=P}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l47 lab=RO}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l48 lab=VDD}
-T {one unit} 1760 -410 0 0 0.2 0.2 {}
+T {matched to MP1} 1760 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -150 0 0 {name=MT2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -180 0 1 {name=l49 lab=Q}
 C {devices/lab_pin.sym} 2480 -150 0 0 {name=l50 lab=IN}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2080 -400 0 0 {name=l58 lab=Q}
 C {devices/lab_pin.sym} 2120 -370 0 1 {name=l59 lab=VBI}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l60 lab=VDD}
 T {1.2 times MP4, into the cascode bias} 2160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l61 lab=RO}
 C {devices/lab_pin.sym} 1700 180 0 0 {name=l62 lab=G}
 T {returned to the gate line, so the cascode gate follows it and XO stays put in a step; slow regulator pole} 1760 140 0 0 0.2 0.2 {}
