@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1720 -180 0 1 {name=l37 lab=RO}
 C {devices/lab_pin.sym} 1680 -150 0 0 {name=l38 lab=XO}
 C {devices/lab_pin.sym} 1720 -120 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1720 -150 0 1 {name=l40 lab=VSS}
-T {64 times MR's W/L at its current, XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
+T {64 times MR's W/L at its current, so XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l42 lab=P}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2080 -400 0 0 {name=l58 lab=Q}
 C {devices/lab_pin.sym} 2120 -370 0 1 {name=l59 lab=VBI}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l60 lab=VDD}
 T {1.2 times MP4, into the cascode bias} 2160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 150 0 0 {name=CR W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l61 lab=RO}
 C {devices/lab_pin.sym} 1700 180 0 0 {name=l62 lab=G}
 T {returned to the gate line, so the cascode gate follows it and XO stays put in a step; slow regulator pole} 1760 140 0 0 0.2 0.2 {}
