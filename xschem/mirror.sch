@@ -68,24 +68,24 @@ C {devices/lab_pin.sym} 1280 -150 0 0 {name=l34 lab=VC}
 C {devices/lab_pin.sym} 1320 -120 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1320 -150 0 1 {name=l36 lab=VSS}
 T {reference side} 1360 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=MA L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=MA L=1 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -180 0 1 {name=l37 lab=RO}
 C {devices/lab_pin.sym} 1680 -150 0 0 {name=l38 lab=XO}
 C {devices/lab_pin.sym} 1720 -120 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1720 -150 0 1 {name=l40 lab=VSS}
-T {64 times MR's W/L at its current, so XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
+T {128 times MR's W/L at twice its current, so XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l42 lab=P}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l43 lab=P}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l44 lab=VDD}
-T {1:1, so RO is pulled up by the whole tail} 1360 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MP2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one unit} 1360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MP2 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l46 lab=P}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l47 lab=RO}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l48 lab=VDD}
-T {matched to MP1} 1760 -410 0 0 0.2 0.2 {}
+T {two units, so RO is pulled up by twice the tail at power-up} 1760 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -150 0 0 {name=MT2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -180 0 1 {name=l49 lab=Q}
 C {devices/lab_pin.sym} 2480 -150 0 0 {name=l50 lab=IN}
