@@ -6,7 +6,8 @@
 vdd   vdd   0  {vdd}
 vnext vnext 0  {vdd}
 xdut vdd vss vref iref ins1 in2 in3 in4 in1 in2 in3 in4 gd1 g2 g3 g4 g1 g2 g3 g4
-+ vr vr out1 out2 out3 out4 rssi rssi ri1 ci2 ci3 ci4 ci1 ci2 ci3 ci4 chunorm_open
++ vr vr out1 out2 out3 out4 rssi rssi
++ ri1 ci2 ci3 ci4 ci1 ci2 ci3 ci4 ro1 ro2 ro3 ro4 ro1 ro2 ro3 ro4 vdd vdd vdd chunorm_open
 
 * Tian probes: IN loop between INF1 and INS1, D loop between the
 * driver output and the gate line, XI loop between the regulator

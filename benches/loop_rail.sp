@@ -6,7 +6,8 @@
 vdd   vdd   0  {vdd}
 vnext vnext 0  {vdd}
 xdut vdd vss vref iref in1 in2 in3 in4 in1 in2 in3 in4 g1 g2 g3 g4 g1 g2 g3 g4
-+ vrs vrf out1 out2 out3 out4 rssi rssi chunorm_open
++ vrs vrf out1 out2 out3 out4 rssi rssi
++ ri1 ri2 ri3 ri4 ri1 ri2 ri3 ri4 ro1 ro2 ro3 ro4 ro1 ro2 ro3 ro4 vdd vdd vdd chunorm_open
 
 * Tian probe: voltage in series, current into the receiving side
 vprobe vrs vrf 0 ac 1
