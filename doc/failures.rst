@@ -222,3 +222,54 @@ lift that pole would need about the channel's own current.
   fingers of 750 um fill 0.117 mm2, the n-tap columns that the 15 um
   latch-up rule needs between groups take about 0.010 mm2, and the
   cascode row another 0.010 mm2. Not fixed.
+
+18. Output drain regulator first cuts
+=====================================
+
+The output regulator and the mirror met these in
+``benches/blocks/mirror.sp``, ``mirror_loop.sp`` and the whole circuit
+(schematic blocks):
+
+- An lvt against regular NMOS pair moved its offset by 15 mV over
+  30 pA to 125 nA of tail, because the two device types have different
+  slope factors. The pair is now one device type with a density ratio.
+- A reference device of W/L 0.0625 sat in moderate inversion and moved
+  the level by about 50 mV with tail current. It is now W/L 2 against
+  W/L 256.
+- With no capacitor the regulator loop had -11 to +10 degrees (block,
+  tt). The cascode gate sees only about 40 fF because the cascode's
+  well rides on XO. A MIM capacitor on the regulator output fixed it.
+- The mirror copied 0.33 nA 2.3% high at tt. VDS of M1 was only 48 mV,
+  where the cascodes' drain-induced difference is worth about 0.7% per
+  mV. The cascode bias now comes from each cell's own current and holds
+  VDS of M1 near 0.10 V at 0.33 nA.
+- A tail proportional to the channel current spread the four XO levels
+  by 12 to 16 mV, because the pair's slope factor moves with its gate
+  voltage. A clamp near 10 nA brought the spread to 1 to 2 mV at tt and
+  ss_cold.
+- With the cascode bias taken from the clamped tail, Y at 1 uA rose to
+  0.639 V on ss_cold and the copy error reached 1.9% on ff_hot. The
+  cascode bias now has its own branch.
+- Settling with the regulator capacitor returned to VC read 45.3 us at
+  tt. XO first dipped like a passive cascode and the regulator then
+  refilled it from the output. A slower regulator read 39.4 us. With
+  the capacitor returned to the gate line, the cascode gate follows a
+  step and XO stays put, 24.6 us.
+- Start-up at ff_hot with the 1 nA output: a slow regulator (2.9 pF)
+  failed at tt, a 1.5 pF one with a 1:1 load failed at ff_hot (34% low
+  at 5 ms), and a 2:1 load reads 5.90 ms. The regulator capacitor
+  starts each power-up with RO at the gate line, about 0.44 V from its
+  working level, and at 1 nA the regulator has under 1 nA to move it.
+  An hvt pull-up from VC to RO leaked at ff_hot and spread XO by 175 mV,
+  so it was removed.
+
+19. Share error of the drawn core
+=================================
+
+The extracted core reads 2.98% at tt with passive output cascodes
+against 2.84% for its schematic (share bench). Magic extracts every
+finger as its own instance, so the drawn Mout has 24 instances where
+the schematic has 12, and each adds gbmin across its drain junction
+(4.86 pA against 2.46 pA at 0.2 V of VSD). With both drain rows
+regulated the extracted core reads 2.50% at tt against 2.70% for its
+schematic, because the regulated VSD is small and equal on both sides.

@@ -16,7 +16,7 @@ vc    vc    0     {vdd - 0.5}
 * Cells
 * ================================================================
 * itot holds the IREF diode that every biasgen mirror copies
-xitot vdd iref vcl vbp itot
+xitot vdd iref vcl vbp 0 itot
 vcl   vcl   0     {vdd - 0.5}
 xbias vdd 0 iref vr vc nb1 nb2 nb3 nb4 pb1 pb2 pb3 pb4 nbr nbb vbn vbp vd0 ci co biasgen
 

@@ -19,7 +19,7 @@ vr    vr      0  {vdd - 0.6}
 vcb   vc_bias 0  {vdd - 0.5}
 vnb   nbv     0  0.6
 vpb   pbv     0  {vdd - 0.6}
-xitot vdd iref vc vbp itot
+xitot vdd iref vc vbp 0 itot
 vc    vc      0  {vdd - 0.5}
 
 * 8 UT from the junction temperature
