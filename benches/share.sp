@@ -21,6 +21,7 @@ echo "* in1 in2 in3 in4 out1 out2 out3 out4" > share.dat
 let window = 1
 let lowest_d = 1
 let lowest_gate = 2
+let widest = 0
 let k = 0
 while k < length(level1)
   alter idet1 dc = level1[k]
@@ -33,6 +34,22 @@ while k < length(level1)
   let now3 = level3[k]
   let now4 = level4[k]
   echo "point $&now1 $&now2 $&now3 $&now4 $&i(vout1) $&i(vout2) $&i(vout3) $&i(vout4)" >> share.dat
+
+  * spread of each side's four regulated drains
+  let inner = vector(4)
+  let outer = vector(4)
+  foreach channel 1 2 3 4
+    let inner[$channel - 1] = v(xdut.xopen.xi$channel)
+    let outer[$channel - 1] = v(xdut.xopen.xo$channel)
+  end
+  let spread_in = 1000 * (vecmax(inner) - vecmin(inner))
+  let spread_out = 1000 * (vecmax(outer) - vecmin(outer))
+  if spread_in > widest
+    let widest = spread_in
+  end
+  if spread_out > widest
+    let widest = spread_out
+  end
 
   * input cascode margin (its source less D), D and the gate lines
   foreach channel 1 2 3 4
@@ -55,5 +72,6 @@ end
 echo "cascode_margin_v = $&window"
 echo "d_min_v = $&lowest_d"
 echo "gate_min_v = $&lowest_gate"
+echo "drain_spread_mv = $&widest"
 .endc
 .end
