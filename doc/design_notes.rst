@@ -70,18 +70,34 @@ and 120 instances of W = 100 um read 12.4% at tt, against 3.9% as 10
 and 12 instances of W = 1000 um, with the 0.33 nA outputs reading high.
 Units of two long fingers keep the count to 10 and 12.
 
-2. Cascodes and Vsh
-===================
+2. Cascodes and drain regulators
+================================
 
-Every Min and Mout has a pfet_01v8_lvt cascode (W = 1 mm, L = 0.35 um)
-in its own well, with its gate Vsh below VR (CI) or VC (CO). The lvt
-cascode needs only about 0.07 V of VSG at 1 uA on tt and a negative VSG
-at 1 nA, so Vsh is small. Vsh comes from two matched nfet_01v8_lvt
-followers in the bias generator, about 0.45 V at tt. With the earlier
-0.58 V the input cascode left saturation at 1 nA, and the whole circuit
-read 4.0% share error at tt (share bench, schematic). At 0.45 V it reads
-2.74%, and 2.67% once the driver's load-side device drained straight to
-VDD (``signoff run``, schematic).
+Every Min and Mout has a pfet_01v8_lvt cascode (W = 200 um in four
+fingers, L = 0.35 um) in its own well, with its well on its source. The
+gate of each cascode is driven by a regulator that holds the
+translinear drain at a fixed level below its well, so every Min works
+at one VSD and every Mout at one VSD whatever the channel's current.
+Drain effects are then common to all channels and cancel in the
+normalization, and a falling output no longer has to move its drain
+node through its own current.
+
+The input regulator sits in the conveyor. An nfet_01v8 pair compares
+XI with XR, a level made by 100 nA in a 2 MOhm high-resistance poly
+resistor below VR (0.21 V at tt) and shared by the four channels. Its
+tail is a tenth of the channel current, copied by one finger of Min
+(MCP), so the regulator keeps the same loop shape from 0.3 nA to 1 uA.
+Its 5 pF MIM capacitor returns to the gate line, so the cascode gate
+follows a step of the gate line and the regulator only trims the
+difference. Returned to VSS, the same capacitor had to be slewed by a
+tail of 0.1 nA after a channel fell from 1 uA to 1 nA, and the 1 nA
+channels of the steps bench were still 5.7% high 10 ms later.
+
+The output regulator sits in the mirror cell. A same-type nfet_01v8
+pair compares XO with VC at a density and current ratio of 64, which
+puts XO about n UT ln 64 below VC (0.13 to 0.17 V over the corners).
+Its tail is about a seventh of the output current, clamped near 10 nA,
+and its 1.5 pF capacitor also returns to the gate line.
 
 3. Conveyor
 ===========
@@ -93,23 +109,60 @@ lifted from D and VD0 by matched lvt PMOS level shifters. The pair's
 output side has a 1.3 MOhm load to VDD and the other side drains
 straight to VDD, so that the balance level of G sits one follower
 VGS and about 0.65 V below VDD, which tracks VR. An nfet_01v8_lvt
-follower of 4 uA drives the gate line. The gain from D to G is about
-2.5 and D integrates on a 70 pF pfet accumulation capacitor (well on
-VSS), which puts the D loop crossover near 1 Mrad/s at 1 uA.
+follower of 2.5 uA drives the gate line. The gain from D to G is about
+2.5. D integrates on a 40 pF pfet accumulation capacitor (well on VSS)
+in series with a 10 kOhm zero placed on the follower's pole.
 
-With this driver D stays between 0.38 V and 0.58 V over 1 nA to 1 uA at
-tt, ss_cold, ff_hot and ff at 1.62 V and 70 C, and G reaches 0.246 V
-for 1 uA on ss_cold (``benches/blocks/conveyor.sp``, schematic, ideal
-bias and Vsh of 0.45 V). The worst share error there is 2.2% at tt,
-3.6% at ss_cold, 4.7% at ff_hot and 4.1% at ff, 1.62 V, 70 C.
+The gate-line loop has three poles that scale with the channel
+current or sit near its crossover: the integrator on CD, Min's drain
+node (about 8 pF at L = 0.5 um) and the follower on the 40 pF gate line.
+Its crossover is 0.73 to 0.9 Mrad/s at 1 uA and about a quarter of that
+at 250 nA, with 51 to 70 degrees of margin at every decade
+(``loop_conveyor``), so a step from 25 to 250 nA still needs about
+25 us to settle (section 6).
 
 4. Output mirror
 ================
 
-The output mirror is a low-voltage cascode of nfet_01v8 (14/6 main
-devices, 40/1 cascodes) with a diode on VBN in each cell. Its input
-stays below 0.61 V at 1 uA on ss_cold. The copy error is below 0.3% from
-3.3 nA to 1 uA at tt, but 1.3% at 0.33 nA on tt and 3.2% on ff_hot
-(``benches/blocks/mirror.sp``, schematic). The card's weak-inversion
-current moves by 3% between VDS of 0.17 V and 0.4 V even at L = 12 um,
-and the input cascode leaves saturation below a few nA.
+The output mirror is a low-voltage cascode of nfet_01v8 (10/8 main
+devices in two fingers, 40/1 cascodes). Each cell biases its cascode
+from its own current: a tenth of the channel current feeds a long
+diode (MBI), which holds VDS of M1 near 0.10 V at 0.33 nA and 0.16 V at
+1 uA. One shared VBN could not do both, because the cascode's VDS falls
+by 2 n UT ln 3000 over that range. In ``benches/blocks/mirror.sp``
+(schematic) the copy error at 0.33 nA is 0.51% at tt, 0.38% at ss_cold,
+0.73% at ff_hot and 0.58% at ff, 1.62 V, 70 C, at most 0.35% from 1 nA
+to 1 uA, and Y at 1 uA is 0.553 to 0.626 V. About 0.3 points of the
+0.33 nA error is gbmin on MC2's drain.
+
+5. Drawn core and Itot source
+=============================
+
+The core is drawn by ``layout/core.tcl``. Each well holds its four
+devices as groups of eight units, each group a palindrome of a rotated
+order (1234 4321, then 2341 1432 and so on), so every device has the
+same centroid and the same neighbours. Every group has a dummy finger
+at each end and an n-tap column beside it. The gate lines G1 to G4 run
+in metal 2 across both wells, and the source straps and drain buses run
+in metal 2 at the bottom. Each cascode sits in its own well below its
+device. A VSS tap ring surrounds the cell. The Itot pair is drawn by
+``layout/itot.tcl`` as one row (in out out in in out out in in out)
+with dummies at both ends, so the two centroids lie a fifth of a unit
+(about 1.1 um) apart.
+
+The table below gives the drawn cells (``make layout``, ``signoff run
+signoff/core.toml``).
+
+=========  ==================  =========  ===================
+Cell       Size                Area       Instances extracted
+=========  ==================  =========  ===================
+core       177.8 x 820.4 um    0.146 mm2  230 (20 per Min, 24 per Mout)
+itot       64.9 x 54.2 um      0.0035 mm2 30
+=========  ==================  =========  ===================
+
+The core is over its 0.12 mm2 budget. The 198 fingers of 750 um fill
+0.117 mm2, and the n-tap columns and the cascode row take about
+0.010 mm2 each. The source straps differ between channels by at most
+0.08 Ohm (Min, bus fed at its centre), about 2e-4% of share at 1 uA
+(metal 1 and 2 at 0.125 Ohm per square, via 4.5 Ohm).
+
