@@ -166,3 +166,37 @@ The core is over its 0.12 mm2 budget. The 198 fingers of 750 um fill
 0.08 Ohm (Min, bus fed at its centre), about 2e-4% of share at 1 uA
 (metal 1 and 2 at 0.125 Ohm per square, via 4.5 Ohm).
 
+6. Crossings of the ranges
+==========================
+
+Each block's shortest testbench was run once, outside CI, at the
+crossings that the specification's ranges allow, with the blocks as
+schematics (scratch configuration of seven corners, ``signoff sim``).
+The table below gives the figures that bound each block.
+
+===============  =======  =======  =======  =======  =======  ==========
+Crossing         itot     rail     buffer   mirror   mirror   XO spread
+                 error    margin   margin   0.33 nA  loop
+===============  =======  =======  =======  =======  =======  ==========
+ss, 0 C, 1.62 V  0.08%    80 deg   77 deg   0.38%    64 deg   1.3 mV
+ff, 70 C, 1.62 V 0.05%    74 deg   68 deg   0.58%    60 deg   9.6 mV
+ss, 70 C, 1.62 V 0.05%    79 deg   77 deg   0.47%    64 deg   10.1 mV
+tt, 0 C          0.08%    78 deg   72 deg   0.50%    61 deg   1.2 mV
+tt, 70 C         0.05%    76 deg   72 deg   0.59%    61 deg   9.6 mV
+ff, res high     0.05%    79 deg   75 deg   0.73%    62 deg   9.4 mV
+ss, res low      0.08%    75 deg   69 deg   0.38%    60 deg   1.3 mV
+===============  =======  =======  =======  =======  =======  ==========
+
+The conveyor testbench (ideal rail and bias, passive output cascodes)
+kept D at 0.31 V or more and covered the gate line from 0.245 V (1 uA,
+ss, res low) to 1.133 V (1 nA, ff, res high) at every crossing. The
+bias generator's PB outputs read 6 to 9% high at the top of their
+range at every crossing, which only moves the OTA and driver currents.
+
+One case fails. At 70 C the output regulators hold their four drains
+within 9.4 to 10.1 mV of each other, against the 5 mV that the drain
+budget allows, because below a few nA the regulator pair runs at a few
+pA where gbmin and junction leakage count. It is kept as the row
+drain_levels of the project's configuration, judged on the whole
+circuit by the share bench.
+
