@@ -34,13 +34,13 @@ build/xschem/%.spice: xschem/%.sch
 # ==================================================================
 # Simulation
 # ==================================================================
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) steps --corner tt
 
-corners: netlist
+corners: netlist layout
 	signoff run $(CONFIG) --only spec
 
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) mc --corner tt --samples 30 --seed $(SEED)
 
 # The sign-off simulator reads the kit in HSPICE mode, whose binning
@@ -64,7 +64,7 @@ test:
 	@awk '/Total/ {print "measure: " $$5 " passed, " $$9 " failed"}' build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 check: netlist layout test
