@@ -85,7 +85,7 @@ layout: $(LAYOUTS:%=build/layout/%.mag)
 
 # Magic leaves a script error at its prompt, so stdin is closed and
 # the cell must be written anew.
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

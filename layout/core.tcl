@@ -15,73 +15,8 @@ set cascode_l   0.35
 set cascode_nf  4
 set out         build/layout/core
 
-# ==================================================================
-# Rules and pitches
-# ==================================================================
-set column      0.29     ;# contacted source or drain
-set tap         0.41
-set gap         0.30     ;# diffusion to tap
-set well        0.18     ;# well over diffusion or tap
+source [file join [file dirname [info script]] draw.tcl]
 set pitch       1.2      ;# bus rows
-set bus         0.6
-set cut_pitch   2.0
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# Contacted stripe of diffusion or tap, metal 1 from y1 to y2.  The
-# cuts are spaced out because Magic reads a full stripe of cuts on
-# every finger back from GDS far too slowly.
-proc stripe {diff contact x width y1 y2} {
-    set center [expr {$x + $width / 2.0}]
-    rect $diff $x $y1 [expr {$x + $width}] $y2
-    rect li [expr {$center - 0.085}] [expr {$y1 - 0.02}] [expr {$center + 0.085}] [expr {$y2 + 0.02}]
-    for {set y [expr {$y1 + 0.06}]} {$y + 0.23 <= $y2} {set y [expr {$y + $::cut_pitch}]} {
-        rect $contact [expr {$center - 0.085}] $y [expr {$center + 0.085}] [expr {$y + 0.17}]
-        rect mcon [expr {$center - 0.085}] $y [expr {$center + 0.085}] [expr {$y + 0.17}]
-    }
-    rect m1 [expr {$center - 0.13}] $y1 [expr {$center + 0.13}] $y2
-    return $center
-}
-
-# metal 1 run from a stripe or gate to a metal 2 bus, with its via
-proc drop {center y_from bus_y1 bus_y2} {
-    set low  [expr {min($y_from, $bus_y1)}]
-    set high [expr {max($y_from, $bus_y2)}]
-    rect m1 [expr {$center - 0.13}] $low [expr {$center + 0.13}] $high
-    rect via1 [expr {$center - 0.13}] [expr {$bus_y1 + 0.17}] [expr {$center + 0.13}] [expr {$bus_y2 - 0.17}]
-}
-
-# gate with its poly contact on the side dir (1 above, -1 below)
-proc gate {type x len y1 y2 dir} {
-    set center [expr {$x + $len / 2.0}]
-    rect $type $x $y1 [expr {$x + $len}] $y2
-    if {$dir > 0} {
-        set edge $y2
-        rect poly $x [expr {$y1 - 0.13}] [expr {$x + $len}] $y1
-    } else {
-        set edge $y1
-        rect poly $x $y2 [expr {$x + $len}] [expr {$y2 + 0.13}]
-    }
-    set near [expr {$edge + $dir * 0.33}]
-    set far  [expr {$edge + $dir * 0.50}]
-    rect poly $x $edge [expr {$x + $len}] [expr {$edge + $dir * 0.58}]
-    rect li [expr {$center - 0.085}] [expr {$edge + $dir * 0.25}] [expr {$center + 0.085}] [expr {$edge + $dir * 0.60}]
-    rect pc [expr {$center - 0.085}] $near [expr {$center + 0.085}] $far
-    return $center
-}
 
 # ==================================================================
 # Translinear well

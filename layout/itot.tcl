@@ -13,55 +13,7 @@ set cascode_l   0.6
 set cascode_nf  5
 set out         build/layout/itot
 
-# ==================================================================
-# Rules and pitches
-# ==================================================================
-set column      0.29
-set tap         0.41
-set gap         0.30
-set well        0.18
-set bus         0.6
-set cut_pitch   2.0
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-proc cuts {contact x1 y1 x2 y2 vertical} {
-    if {$vertical} {
-        for {set y $y1} {$y + 0.17 <= $y2} {set y [expr {$y + $::cut_pitch}]} {
-            rect $contact $x1 $y $x2 [expr {$y + 0.17}]
-        }
-    } else {
-        for {set x $x1} {$x + 0.17 <= $x2} {set x [expr {$x + $::cut_pitch}]} {
-            rect $contact $x $y1 [expr {$x + 0.17}] $y2
-        }
-    }
-}
-
-# contacted stripe of diffusion or tap, metal 1 from y1 to y2
-proc stripe {diff contact x width y1 y2} {
-    set center [expr {$x + $width / 2.0}]
-    set left  [expr {$center - 0.085}]
-    set right [expr {$center + 0.085}]
-    rect $diff $x $y1 [expr {$x + $width}] $y2
-    rect li $left [expr {$y1 - 0.02}] $right [expr {$y2 + 0.02}]
-    cuts $contact $left [expr {$y1 + 0.06}] $right [expr {$y2 - 0.06}] 1
-    cuts mcon $left [expr {$y1 + 0.06}] $right [expr {$y2 - 0.06}] 1
-    rect m1 [expr {$center - 0.13}] $y1 [expr {$center + 0.13}] $y2
-    return $center
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # tap row on local interconnect only, so metal 1 crosses it freely
 proc tap_row {tap_type contact x1 x2 y {inset 0.12}} {
@@ -70,35 +22,11 @@ proc tap_row {tap_type contact x1 x2 y {inset 0.12}} {
     cuts $contact [expr {$x1 + $inset}] [expr {$y + 0.12}] [expr {$x2 - $inset}] [expr {$y + 0.29}] 0
 }
 
-proc drop {center y_from bus_y1 bus_y2} {
-    set low  [expr {min($y_from, $bus_y1)}]
-    set high [expr {max($y_from, $bus_y2)}]
-    rect m1 [expr {$center - 0.13}] $low [expr {$center + 0.13}] $high
-    rect via1 [expr {$center - 0.13}] [expr {$bus_y1 + 0.17}] [expr {$center + 0.13}] [expr {$bus_y2 - 0.17}]
-}
-
 proc riser {center y1 y2 via_y} {
     rect m3 [expr {$center - 0.21}] $y1 [expr {$center + 0.21}] $y2
     foreach y $via_y {
         rect via2 [expr {$center - 0.14}] $y [expr {$center + 0.14}] [expr {$y + 0.28}]
     }
-}
-
-# gate with its poly contact on the side dir (1 above, -1 below)
-proc gate {type x len y1 y2 dir} {
-    set center [expr {$x + $len / 2.0}]
-    rect $type $x $y1 [expr {$x + $len}] $y2
-    if {$dir > 0} {
-        set edge $y2
-        rect poly $x [expr {$y1 - 0.13}] [expr {$x + $len}] $y1
-    } else {
-        set edge $y1
-        rect poly $x $y2 [expr {$x + $len}] [expr {$y2 + 0.13}]
-    }
-    rect poly $x $edge [expr {$x + $len}] [expr {$edge + $dir * 0.58}]
-    rect li [expr {$center - 0.085}] [expr {$edge + $dir * 0.25}] [expr {$center + 0.085}] [expr {$edge + $dir * 0.60}]
-    rect pc [expr {$center - 0.085}] [expr {$edge + $dir * 0.33}] [expr {$center + 0.085}] [expr {$edge + $dir * 0.50}]
-    return $center
 }
 
 load itot
