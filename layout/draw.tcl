@@ -78,3 +78,41 @@ proc gate {type x len y1 y2 dir} {
     rect pc [expr {$center - 0.085}] [expr {$edge + $dir * 0.33}] [expr {$center + 0.085}] [expr {$edge + $dir * 0.50}]
     return $center
 }
+
+# Contacted source and drain stripes with nf gates between them, from
+# x; returns the x after the last stripe and the stripe and gate centres
+proc finger_row {type len nf x y1 y2} {
+    set sources {}
+    set drains {}
+    set gates {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        set center [stripe pdiff pdc $x $::column $y1 $y2]
+        if {$index % 2} {
+            lappend drains $center
+        } else {
+            lappend sources $center
+        }
+        set x [expr {$x + $::column}]
+        if {$index < $nf} {
+            lappend gates [gate $type $x $len $y1 $y2 -1]
+            set x [expr {$x + $len}]
+        }
+    }
+    return [list $x $sources $drains $gates]
+}
+
+# gate strip on local interconnect below a finger row, with its metal 1
+# pad at x pad
+proc gate_strip {pad y1 last_gate} {
+    rect li [expr {$pad - 0.085}] [expr {$y1 - 0.60}] [expr {$last_gate + 0.085}] [expr {$y1 - 0.25}]
+    rect mcon [expr {$pad - 0.085}] [expr {$y1 - 0.50}] [expr {$pad + 0.085}] [expr {$y1 - 0.33}]
+    rect m1 [expr {$pad - 0.13}] [expr {$y1 - 0.64}] [expr {$pad + 0.13}] [expr {$y1 - 0.27}]
+}
+
+# area report and the written cell
+proc finish {cell left bottom right top} {
+    puts "$cell area: [format %.0f [expr {($right - $left) * ($top - $bottom)}]] um2"
+    save $::out
+    gds write $::out
+    quit -noprompt
+}

@@ -113,26 +113,10 @@ proc cascode {x0 y_top source_bus drain_net} {
     global cascode_w cascode_l cascode_nf column tap gap well bus iref_bus
     set y1 [expr {$y_top - $cascode_w}]
     set x $x0
-    set sources {}
-    set drains {}
-    set gates {}
-
     stripe nsd nsc $x $tap $y1 $y_top
     set x [expr {$x + $tap + $gap}]
     set first $x
-    for {set index 0} {$index <= $cascode_nf} {incr index} {
-        set center [stripe pdiff pdc $x $column $y1 $y_top]
-        if {$index % 2} {
-            lappend drains $center
-        } else {
-            lappend sources $center
-        }
-        set x [expr {$x + $column}]
-        if {$index < $cascode_nf} {
-            lappend gates [gate pfet $x $cascode_l $y1 $y_top -1]
-            set x [expr {$x + $cascode_l}]
-        }
-    }
+    lassign [finger_row pfet $cascode_l $cascode_nf $x $y1 $y_top] x sources drains gates
     set last $x
     set x [expr {$x + $gap}]
     stripe nsd nsc $x $tap $y1 $y_top
@@ -140,9 +124,7 @@ proc cascode {x0 y_top source_bus drain_net} {
 
     # gate strip with its pad beside the first source
     set pad [expr {$first - 0.3}]
-    rect li [expr {$pad - 0.085}] [expr {$y1 - 0.60}] [expr {[lindex $gates end] + 0.085}] [expr {$y1 - 0.25}]
-    rect mcon [expr {$pad - 0.085}] [expr {$y1 - 0.50}] [expr {$pad + 0.085}] [expr {$y1 - 0.33}]
-    rect m1 [expr {$pad - 0.13}] [expr {$y1 - 0.64}] [expr {$pad + 0.13}] [expr {$y1 - 0.27}]
+    gate_strip $pad $y1 [lindex $gates end]
 
     # drain strap below
     set low [expr {$y1 - 1.2}]
@@ -203,7 +185,4 @@ pin VSS m1 $ring_left $ring_bottom [expr {$ring_left + $tap}] $ring_top
 # ==================================================================
 # Output
 # ==================================================================
-puts "itot area: [format %.0f [expr {($ring_right - $ring_left) * ($ring_top - $ring_bottom)}]] um2"
-save $out
-gds write $out
-quit -noprompt
+finish itot $ring_left $ring_bottom $ring_right $ring_top
