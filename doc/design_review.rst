@@ -196,3 +196,110 @@ specification's ranges allow.
      - moderate
      - None yet. The area is restated when the core is drawn.
      - Not run: layout is pending.
+
+5. Review of revision 2
+=======================
+
+The revised architecture was read again by a reviewer who had no part
+in it. Each finding below is covered by the run named, on the schematic
+blocks with the extracted core and Itot source (``signoff run
+signoff/chunorm.toml`` unless another run is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - D1
+     - Gate-line loop at 1 uA with CD cut for a 3.5 Mrad/s crossover: Min's drain pole near 1.7 times the crossover leaves 29 to 36 degrees.
+     - serious
+     - CD cut only to 40 pF, with a 10 kOhm zero on the follower's pole, and Min's drain held by a regulator. Min's drain node is about 8 pF at L = 0.5 um, so the crossover stays near 0.3 Mrad/s at 250 nA (failures, entry 16).
+     - loop_conveyor at every decade and corner: @D1LOOP@. settle: @D1SETTLE@.
+   * - D2
+     - Only the output drains regulated: the 1 nA shares of (1000, 1, 1, 1) nA read 3 to 5% low.
+     - serious
+     - Both drain rows regulated, the input row in the conveyor and the output row in the mirror cell.
+     - share at tt with (1000, 1, 1, 1) nA: @D2SHARE@. Row drain_levels (share bench, spread of each row): @D2SPREAD@.
+   * - D3
+     - A flipped-follower driver cannot cover Gi from VR - 0.8 V to VR - 0.2 V.
+     - serious
+     - The driver stays a plain lvt NMOS follower, with its gate from resistor loads to VDD.
+     - conveyor block bench at every crossing: G from 0.245 V (1 uA, ss, res low) to 1.133 V (1 nA, ff, res high), D at 0.31 V or more. share at every corner: @D3SHARE@.
+   * - D4
+     - One shared VBN: the 0.33 nA copy stays about 3% high or the 1 uA stack collapses.
+     - serious
+     - Each mirror biases its cascode from a tenth of its own current.
+     - mirror block bench: 0.51% at tt, 0.38% at ss_cold, 0.73% at ff_hot, 0.58% at ff, 1.62 V, 70 C, Y at 1 uA 0.553 to 0.626 V. share at ff_hot: @D4SHARE@.
+   * - D5
+     - Falling outputs with a 3 pF drain node and 1 pF on Y add about 5 us to the loop's settling.
+     - moderate
+     - Output drains regulated, the regulator capacitor returned to the gate line so the cascode gate follows a step. Y carries about 0.8 pF.
+     - settle at every corner, falling outputs printed as t_fall_us: @D5SETTLE@.
+   * - D6
+     - Leakage at ff, 70 C: about 11.5 pA from each output device against a 7 pA budget.
+     - moderate
+     - L = 0.5 um devices of two 750 um fingers with shared drains, and equal small VSD on Min and Mout. A plain deck of one Mout at ff, 70 C gives 8.3 pA at 0.2 V of VSD (5.9 pA of junction and 2.4 pA of gbmin) against 12.5 pA at the 0.55 V of a passive cascode.
+     - share at ff_hot: @D4SHARE@. row share_ss_warm (ss, 1.62 V, 40 and 70 C): @D6WARM@. share_low at 70 C: @D6LOW@.
+
+6. First sign-off run
+=====================
+
+The first cut's sign-off run showed the cases below. Each is covered
+by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - S1
+     - Settling 26 to 36 us against 10 us. The gate-line loop's crossover is proportional to the input current, so the step follows a logistic that needs 5.2 / wc(250 nA), and the falling outputs add a drain-node tail.
+     - serious
+     - Drain nodes held by regulators, the gate-line loop as fast as its three poles allow at no more power. Still missed.
+     - settle at every corner: @S1SETTLE@. Listed in signoff/pending with the attempts of failures entries 16, 18 and 20.
+   * - S2
+     - Leakage at 70 C: share_corners 8.3% at ff_hot, share_ss_warm 8.7%, the 300 pA stretch row 27.7%.
+     - serious
+     - As D6.
+     - share at ff_hot: @D4SHARE@. share_ss_warm: @D6WARM@. share_300pA_hot (stretch): @D6LOW@.
+   * - S3
+     - The output mirror copies 0.33 nA 1.3% high at tt and 3.2% at ff_hot.
+     - serious
+     - As D4.
+     - As D4.
+   * - S4
+     - The input cascode kept only 8 to 20 mV at 1 nA (d_window).
+     - serious
+     - Min's drain is held 0.21 V below VR by the input regulator, so the cascode's source no longer falls with the input.
+     - row d_window at every corner: @S4WINDOW@.
+   * - S5
+     - The start-up bench pulled IREF with an ideal current source, which drove the pin to about -7 V before VDD rose.
+     - moderate
+     - The fixture's reference sink is powered from VDD and needs headroom, as a reference on a chip does. It draws 1 uA to within 1 ppm once VDD is above 1.4 V.
+     - startup at every corner: @S5STARTUP@.
+   * - S6
+     - Power was 62.0 uW of 65, most of it in the four gate-line followers.
+     - moderate
+     - Followers cut from 4 uA to 2.5 uA. The regulators draw a fraction of their channel's current. The power bench prints each block's share.
+     - power at tt: @S6POWER@.
+   * - S7
+     - Area: 0.066 mm2 of translinear gate and 4 x 10 000 um2 of CD gate.
+     - moderate
+     - The translinear gate stays at 0.066 mm2 (L = 0.35 um bent 1.4 points more). CD is 5 000 um2 per channel. The drawn core is 0.146 mm2 against a budget of 0.12 mm2 (failures, entry 17).
+     - make layout: core 0.146 mm2, Itot source 0.0035 mm2.
+
+7. Changes of this revision
+===========================
+
+The changes of this revision were reviewed in the same way, by a
+reviewer who had no part in them.
+
+@REVIEW7@
