@@ -3,7 +3,10 @@
 .include netlist/chunorm.spice
 .include benches/fixture.spice
 
-* The operating point takes the dc value, the transient the ramp.
+* The operating point takes the dc value, the transient the ramp.  The
+* run goes on to four times the 5 ms limit, because a regulator
+* capacitor slewed by a sub-nA tail once drifted out of its band only
+* after 8 ms.
 vdd   vdd   0  dc {vdd} pwl(0 0 10u {vdd})
 vnext vnext 0  dc {vdd} pwl(0 0 10u {vdd})
 xdut vdd vss vref iref in1 in2 in3 in4 out1 out2 out3 out4 rssi chunorm
@@ -22,7 +25,7 @@ echo "final $&i(vout1) $&i(vout2) $&i(vout3) $&i(vout4)" >> startup.final
 destroy
 
 save i(vout1) i(vout2) i(vout3) i(vout4)
-tran 2u 8m
+tran 2u 20m
 wrdata startup.dat i(vout1) i(vout2) i(vout3) i(vout4)
 .endc
 .end
