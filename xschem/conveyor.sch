@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 2420 150 0 1 {name=l128 lab=VDD}
 T {matched to MRL1} 2460 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CR model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 270 0 1 {name=l129 lab=R}
-C {devices/lab_pin.sym} 2400 330 0 1 {name=l130 lab=VSS}
-T {sets the XI loop crossover below the XI pole} 2440 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 330 0 1 {name=l130 lab=G}
+T {sets the XI loop crossover below the XI pole; returned to G, so the cascode gate follows the gate line and XI stays put} 2440 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 450 0 0 {name=RX L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 420 0 1 {name=l131 lab=VR}
 C {devices/lab_pin.sym} 2400 480 0 1 {name=l132 lab=XR}
