@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} -20 450 0 0 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l15 lab=PB}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l16 lab=VDD}
 T {bias diode, 100 nA into PB} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPT L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPT L=18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=PB}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l19 lab=ota_tail}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l20 lab=VDD}
-T {OTA tail, W/L 1/48 of the diode, about 2 nA} 60 590 0 0 0.2 0.2 {}
+T {OTA tail, W/L 1/43 of the diode, about 2.3 nA; L 20 has a negative Pclm on the ss card} 60 590 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=MA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l21 lab=ota_tail}

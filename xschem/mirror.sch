@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 380 -50 0 0 {name=l14 lab=VBI}
 C {devices/lab_pin.sym} 420 -20 0 1 {name=l15 lab=source_out}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l16 lab=VSS}
 T {matched to MC1} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MBI L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MBI L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l17 lab=VBI}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l18 lab=VBI}
 C {devices/lab_pin.sym} 820 -20 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l20 lab=VSS}
-T {own cascode bias, 0.12 of the channel current at 1/1900 of MC1's W/L, holds VDS of M1 near 4 UT} 860 -60 0 0 0.2 0.2 {}
+T {own cascode bias, 0.12 of the channel current at 1/1800 of MC1's W/L, holds VDS of M1 near 4 UT; W 0.42 at L 20 has a negative Pclm on the ss card} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MB L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l21 lab=VBN}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l22 lab=VBN}
