@@ -273,3 +273,47 @@ the schematic has 12, and each adds gbmin across its drain junction
 (4.86 pA against 2.46 pA at 0.2 V of VSD). With both drain rows
 regulated the extracted core reads 2.50% at tt against 2.70% for its
 schematic, because the regulated VSD is small and equal on both sides.
+
+20. Settling and start-up with both drain rows regulated
+========================================================
+
+``settle`` read 23.4 us at tt with both drain rows regulated. With
+internal nodes saved, Min's drain XI4 jumped 86 mV when IN4 stepped,
+the input cascode's VSG change for ten times the current, and the input
+regulator, with its capacitor on VSS, was too slow to absorb it. The
+8 pF drain node delayed the current to D, the gate-line integrator
+wound up and out4 overshot by 49%. The attempts were:
+
+- The regulator capacitor returned to the gate line, so the cascode
+  gate follows a step of G: 17.9 us at tt, start-up 3.78 ms at tt and
+  4.70 ms at ff_hot (kept). The same change brought the steps bench
+  from 5.7% to 2.5% at tt, because the capacitor no longer has to be
+  slewed by a 0.1 nA tail after a channel falls to 1 nA.
+- That capacitor at 10 pF and CD cut to 32 pF with a 12.5 kOhm zero:
+  15.9, 13.9 and 19.4 us at tt, ss_cold and ff_hot, but the 1 nA
+  output at ff_hot was 12% high 4 ms after power-up, because 10 pF on
+  a 0.1 nA tail keeps XI drifting for tens of ms. Reverted.
+- A stronger pull-up in the output regulator exposed a zero-current
+  state: a channel whose output cascode is off has no regulator tail,
+  because the tail is a copy of Y, so the cascode stays off. The 1 nA
+  and 10 nA channels stuck near 10 pA after power-up. A tail floor
+  from a 1/100 copy of Min met ff_hot (4.96 ms) but read 5.21 ms at
+  tt. Both were reverted.
+
+Settling stays missed. The gate-line loop still crosses at about
+0.25 Mrad/s at 250 nA and out4 overshoots by about 22%. A falling
+output must also follow VC down by about 44 mV on about 7 pF of drain
+node, because its regulator holds XO relative to VC, which is a time
+constant of about 3 us at 77 nA.
+
+21. Model cards out of their range at ss
+========================================
+
+A plain ngspice run of the mirror at ss stopped with "Pclm is not
+positive" for the cascode bias device MBI (nfet_01v8, W = 0.42 um,
+L = 20 um), and the OTA tail MPT of the conveyor (pfet_01v8, the same
+size) fails the same check. The sign-off simulator's start-up file
+turns the model check off, so its runs went on with a negative Pclm,
+and the start-up bench at ss_cold gave no figure, its operating point
+failing with a singular matrix at MBI's source. MBI is now W = 0.45 um
+and MPT L = 18 um, which the check accepts at ss, tt and ff.
