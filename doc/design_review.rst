@@ -302,4 +302,40 @@ by the run named.
 The changes of this revision were reviewed in the same way, by a
 reviewer who had no part in them.
 
-@REVIEW7@
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - E1
+     - tt, inputs (1, 10, 100, 1000) nA, supply ramp: the input regulator's 5 pF capacitor, then returned to VSS, is charged by a tail of 0.1 nA at about 22 mV/ms, so the 1 nA output drifts from -1.1% at 5 ms to +11% at 20 ms and stays within 5% only after 24.6 ms. The start-up bench stopped at 8 ms, where the output was still inside its band, and read a pass.
+     - serious
+     - The capacitor returns to the gate line, so the cascode gate follows the gate line at power-up. The start-up bench runs to 20 ms, four times the limit.
+     - startup at every corner: @E1STARTUP@.
+   * - E2
+     - ss: the mirror's cascode bias device MBI (nfet_01v8, W 0.42 um, L 20 um) falls in a model bin whose card gives Pclm = -0.0043, and plain ngspice stops. The sign-off simulator runs on with the check off, and the operating point at ss_cold met a singular matrix at MBI's source. The conveyor's OTA tail MPT (pfet_01v8, same size) has the same fault.
+     - moderate
+     - MBI is W 0.45 um and MPT L 18 um, which the card accepts at ss, tt and ff (failures, entry 21).
+     - plain ngspice model check of both sizes at ss, tt and ff: no fault. startup, rssi and loop_rail at ss_cold: @E2SS@.
+   * - E3
+     - ff, 70 C, 1.62 V, inputs (1000, 1000, 1000, 0.3) nA: output 4 reads 7.6% high and the XO spread is 18 mV.
+     - minor
+     - None. Only the 300 pA stretch row is affected.
+     - share_300pA_hot (stretch, 70 C at every corner): @E3LOW@.
+   * - E4
+     - The output regulator's tail is a copy of Y, so a channel whose output cascode is off has no tail and stays off. With a stronger pull-up the 1 nA and 10 nA channels stuck near 10 pA after power-up (found while designing).
+     - serious
+     - None yet. With the pull-up of twice the tail the leakage balance between the pair and its load lets every channel start at every corner, but a tail floor that does not depend on Y is the candidate.
+     - startup at every corner, every output within 5% of its operating point: @E1STARTUP@.
+
+The reviewer also found these sound: the input regulator at ff, 70 C,
+1.62 V from 0.3 nA to 1 uA (XI within 1.5 mV of XR, the four XI within
+0.2 mV), the headroom of both regulators and the lvt cascodes at ss,
+0 C, 1.62 V, the output regulator's loop at ss_cold (62 degrees or
+more), the mirror at ff, 70 C, 1.62 V (VDS of M1 0.10 V at 0.33 nA, Y
+0.556 V at 1 uA) and the uncancelled leakage with the extracted
+instance counts (about 2.7 pA against the 8 pA budget).
