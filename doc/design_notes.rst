@@ -116,10 +116,10 @@ in series with a 10 kOhm zero placed on the follower's pole.
 The gate-line loop has three poles that scale with the channel
 current or sit near its crossover: the integrator on CD, Min's drain
 node (about 8 pF at L = 0.5 um) and the follower on the 40 pF gate line.
-Its crossover is 0.73 to 0.9 Mrad/s at 1 uA and about a quarter of that
-at 250 nA, with 51 to 70 degrees of margin at every decade
-(``loop_conveyor``), so a step from 25 to 250 nA still needs about
-25 us to settle (section 6).
+Its crossover is 0.64 to 0.73 Mrad/s at 1 uA and about 0.25 Mrad/s at
+250 nA, with 54 to 70 degrees of margin at every decade
+(``loop_conveyor`` in the sign-off run), so a step from 25 to 250 nA
+still needs 16 to 22 us to settle (section 7).
 
 4. Output mirror
 ================
@@ -200,3 +200,44 @@ pA where gbmin and junction leakage count. It is kept as the row
 drain_levels of the project's configuration, judged on the whole
 circuit by the share bench.
 
+7. Dynamics and power
+=====================
+
+The figures below come from the sign-off run (``signoff run
+signoff/chunorm.toml``), with the core and the Itot source extracted
+and the other blocks as schematics.
+
+================================  ===========  ===========  ===========
+Figure                            tt           ss_cold      ff_hot
+================================  ===========  ===========  ===========
+Settling, 25 to 250 nA            17.9 us      15.8 us      21.5 us
+Falling outputs alone             17.9 us      15.8 us      21.5 us
+Step back, 250 to 25 nA           54.5 us      48.1 us      66.2 us
+Start-up                          3.79 ms      0.84 ms      4.71 ms
+Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
+Recovery in the steps bench       7.48 ms      7.60 ms      9.37 ms
+================================  ===========  ===========  ===========
+
+The falling outputs set the settling time at every corner. Their
+drains are held relative to VC, and VC itself moves in the step, so
+each falling output still moves about 7 pF of drain node through its
+own current. The gate-line loop adds its overshoot on the stepped
+output. Settling is the one binding row that stays missed (failures,
+entries 16, 18 and 20).
+
+The power bench feeds each block group from its own supply port of
+``chunorm_open``. The table below gives the power at tt with every
+input at 1 uA.
+
+===========================  ========
+Block                        Power
+===========================  ========
+Bias, Itot and rail          15.9 uW
+Four conveyors               31.1 uW
+Four mirrors, regulators     0.4 uW
+RSSI buffer                  5.0 uW
+Total                        52.4 uW
+===========================  ========
+
+The mismatch run (``make mc SEED=7``, 30 samples, extracted core) gives
+a share sigma of 0.85 to 1.56% over the four outputs.

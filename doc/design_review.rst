@@ -218,32 +218,32 @@ signoff/chunorm.toml`` unless another run is named).
      - Gate-line loop at 1 uA with CD cut for a 3.5 Mrad/s crossover: Min's drain pole near 1.7 times the crossover leaves 29 to 36 degrees.
      - serious
      - CD cut only to 40 pF, with a 10 kOhm zero on the follower's pole, and Min's drain held by a regulator. Min's drain node is about 8 pF at L = 0.5 um, so the crossover stays near 0.3 Mrad/s at 250 nA (failures, entry 16).
-     - loop_conveyor at every decade and corner: @D1LOOP@. settle: @D1SETTLE@.
+     - loop_conveyor at every decade and corner: crossover 0.73, 0.71 and 0.64 Mrad/s at 1 uA (tt, ss_cold, ff_hot) and a tenth of that at 100 nA, with 54.5 to 70.4 degrees at every decade; the input regulator's own loop 90 to 92 degrees. settle: 17.9, 15.8 and 21.5 us, missed (S1).
    * - D2
      - Only the output drains regulated: the 1 nA shares of (1000, 1, 1, 1) nA read 3 to 5% low.
      - serious
      - Both drain rows regulated, the input row in the conveyor and the output row in the mirror cell.
-     - share at tt with (1000, 1, 1, 1) nA: @D2SHARE@. Row drain_levels (share bench, spread of each row): @D2SPREAD@.
+     - share at tt with (1000, 1, 1, 1) nA: -0.09% on the 1 nA shares at tt, -0.38% at ss_cold, +0.68% at ff_hot. Row drain_levels (share bench, spread of each row): 0.59 mV at tt, 1.3 mV at ss_cold, 8.9 mV at ff_hot, missed at ff_hot and listed in signoff/pending.
    * - D3
      - A flipped-follower driver cannot cover Gi from VR - 0.8 V to VR - 0.2 V.
      - serious
      - The driver stays a plain lvt NMOS follower, with its gate from resistor loads to VDD.
-     - conveyor block bench at every crossing: G from 0.245 V (1 uA, ss, res low) to 1.133 V (1 nA, ff, res high), D at 0.31 V or more. share at every corner: @D3SHARE@.
+     - conveyor block bench at every crossing: G from 0.245 V (1 uA, ss, res low) to 1.133 V (1 nA, ff, res high), D at 0.31 V or more. share at every corner: 2.52% at tt, 3.44% at ss_cold, 1.77% at ff_hot, lowest gate line 0.214 V at ss_cold.
    * - D4
      - One shared VBN: the 0.33 nA copy stays about 3% high or the 1 uA stack collapses.
      - serious
      - Each mirror biases its cascode from a tenth of its own current.
-     - mirror block bench: 0.51% at tt, 0.38% at ss_cold, 0.73% at ff_hot, 0.58% at ff, 1.62 V, 70 C, Y at 1 uA 0.553 to 0.626 V. share at ff_hot: @D4SHARE@.
+     - mirror block bench: 0.51% at tt, 0.38% at ss_cold, 0.73% at ff_hot, 0.58% at ff, 1.62 V, 70 C, Y at 1 uA 0.553 to 0.626 V. share at ff_hot: 1.77% at ff_hot.
    * - D5
      - Falling outputs with a 3 pF drain node and 1 pF on Y add about 5 us to the loop's settling.
      - moderate
      - Output drains regulated, the regulator capacitor returned to the gate line so the cascode gate follows a step. Y carries about 0.8 pF.
-     - settle at every corner, falling outputs printed as t_fall_us: @D5SETTLE@.
+     - settle at every corner, falling outputs printed as t_fall_us: the falling outputs set the figure at every corner (17.9, 15.8 and 21.5 us), and the step back down reads 54, 48 and 66 us.
    * - D6
      - Leakage at ff, 70 C: about 11.5 pA from each output device against a 7 pA budget.
      - moderate
      - L = 0.5 um devices of two 750 um fingers with shared drains, and equal small VSD on Min and Mout. A plain deck of one Mout at ff, 70 C gives 8.3 pA at 0.2 V of VSD (5.9 pA of junction and 2.4 pA of gbmin) against 12.5 pA at the 0.55 V of a passive cascode.
-     - share at ff_hot: @D4SHARE@. row share_ss_warm (ss, 1.62 V, 40 and 70 C): @D6WARM@. share_low at 70 C: @D6LOW@.
+     - share at ff_hot: 1.77% at ff_hot. row share_ss_warm (ss, 1.62 V, 40 and 70 C): 2.26% at 40 C and 1.65% at 70 C. share_low at 70 C: 8.7%, 8.2% and 9.5% at 70 C (stretch, missed).
 
 6. First sign-off run
 =====================
@@ -264,12 +264,12 @@ by the run named.
      - Settling 26 to 36 us against 10 us. The gate-line loop's crossover is proportional to the input current, so the step follows a logistic that needs 5.2 / wc(250 nA), and the falling outputs add a drain-node tail.
      - serious
      - Drain nodes held by regulators, the gate-line loop as fast as its three poles allow at no more power. Still missed.
-     - settle at every corner: @S1SETTLE@. Listed in signoff/pending with the attempts of failures entries 16, 18 and 20.
+     - settle at every corner: 17.9 us at tt, 15.8 us at ss_cold, 21.5 us at ff_hot against 10 us, missed. Listed in signoff/pending with the attempts of failures entries 16, 18 and 20.
    * - S2
      - Leakage at 70 C: share_corners 8.3% at ff_hot, share_ss_warm 8.7%, the 300 pA stretch row 27.7%.
      - serious
      - As D6.
-     - share at ff_hot: @D4SHARE@. share_ss_warm: @D6WARM@. share_300pA_hot (stretch): @D6LOW@.
+     - share at ff_hot: 1.77% at ff_hot. share_ss_warm: 2.26% at 40 C and 1.65% at 70 C. share_300pA_hot (stretch): 8.7%, 8.2% and 9.5% at 70 C (stretch, missed).
    * - S3
      - The output mirror copies 0.33 nA 1.3% high at tt and 3.2% at ff_hot.
      - serious
@@ -279,17 +279,17 @@ by the run named.
      - The input cascode kept only 8 to 20 mV at 1 nA (d_window).
      - serious
      - Min's drain is held 0.21 V below VR by the input regulator, so the cascode's source no longer falls with the input.
-     - row d_window at every corner: @S4WINDOW@.
+     - row d_window at every corner: 0.42 V at tt, 0.19 V at ss_cold, 0.64 V at ff_hot, met.
    * - S5
      - The start-up bench pulled IREF with an ideal current source, which drove the pin to about -7 V before VDD rose.
      - moderate
      - The fixture's reference sink is powered from VDD and needs headroom, as a reference on a chip does. It draws 1 uA to within 1 ppm once VDD is above 1.4 V.
-     - startup at every corner: @S5STARTUP@.
+     - startup at every corner: 3.79 ms at tt, 0.84 ms at ss_cold, 4.71 ms at ff_hot, met.
    * - S6
      - Power was 62.0 uW of 65, most of it in the four gate-line followers.
      - moderate
      - Followers cut from 4 uA to 2.5 uA. The regulators draw a fraction of their channel's current. The power bench prints each block's share.
-     - power at tt: @S6POWER@.
+     - power at tt: 52.4 uW, of which bias 15.9, conveyors 31.1, mirrors and their regulators 0.4 and buffer 5.0 uW.
    * - S7
      - Area: 0.066 mm2 of translinear gate and 4 x 10 000 um2 of CD gate.
      - moderate
@@ -315,22 +315,22 @@ reviewer who had no part in them.
      - tt, inputs (1, 10, 100, 1000) nA, supply ramp: the input regulator's 5 pF capacitor, then returned to VSS, is charged by a tail of 0.1 nA at about 22 mV/ms, so the 1 nA output drifts from -1.1% at 5 ms to +11% at 20 ms and stays within 5% only after 24.6 ms. The start-up bench stopped at 8 ms, where the output was still inside its band, and read a pass.
      - serious
      - The capacitor returns to the gate line, so the cascode gate follows the gate line at power-up. The start-up bench runs to 20 ms, four times the limit.
-     - startup at every corner: @E1STARTUP@.
+     - startup at every corner: 3.79 ms at tt, 0.84 ms at ss_cold, 4.71 ms at ff_hot within the 20 ms run.
    * - E2
      - ss: the mirror's cascode bias device MBI (nfet_01v8, W 0.42 um, L 20 um) falls in a model bin whose card gives Pclm = -0.0043, and plain ngspice stops. The sign-off simulator runs on with the check off, and the operating point at ss_cold met a singular matrix at MBI's source. The conveyor's OTA tail MPT (pfet_01v8, same size) has the same fault.
      - moderate
      - MBI is W 0.45 um and MPT L 18 um, which the card accepts at ss, tt and ff (failures, entry 21).
-     - plain ngspice model check of both sizes at ss, tt and ff: no fault. startup, rssi and loop_rail at ss_cold: @E2SS@.
+     - plain ngspice model check of both sizes at ss, tt and ff: no fault. startup, rssi and loop_rail at ss_cold: figures at ss_cold (start-up 0.84 ms, RSSI 0.18 dB, rail 66.7 degrees).
    * - E3
      - ff, 70 C, 1.62 V, inputs (1000, 1000, 1000, 0.3) nA: output 4 reads 7.6% high and the XO spread is 18 mV.
      - minor
      - None. Only the 300 pA stretch row is affected.
-     - share_300pA_hot (stretch, 70 C at every corner): @E3LOW@.
+     - share_300pA_hot (stretch, 70 C at every corner): 8.7%, 8.2% and 9.5%.
    * - E4
      - The output regulator's tail is a copy of Y, so a channel whose output cascode is off has no tail and stays off. With a stronger pull-up the 1 nA and 10 nA channels stuck near 10 pA after power-up (found while designing).
      - serious
      - None yet. With the pull-up of twice the tail the leakage balance between the pair and its load lets every channel start at every corner, but a tail floor that does not depend on Y is the candidate.
-     - startup at every corner, every output within 5% of its operating point: @E1STARTUP@.
+     - startup at every corner, every output within 5% of its operating point: 3.79 ms at tt, 0.84 ms at ss_cold, 4.71 ms at ff_hot within the 20 ms run.
 
 The reviewer also found these sound: the input regulator at ff, 70 C,
 1.62 V from 0.3 nA to 1 uA (XI within 1.5 mV of XR, the four XI within

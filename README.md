@@ -14,7 +14,9 @@ The normalizer is the translinear circuit of Vittoz, "Analog VLSI signal
 processing: why, where and how?", section "Collective computation". Each
 translinear device is a pfet_01v8_hvt in weak inversion with its source
 tied to its own n-well: the input devices share a well at the rail VR,
-and the output devices share one at the common node VC.
+and the output devices share one at the common node VC. Every
+translinear drain is held at a fixed level below its well by a
+regulated cascode, so drain effects are common to all channels.
 
 ```
                  VDD
@@ -27,50 +29,62 @@ and the output devices share one at the common node VC.
             ---- Gi ----->| core  Min_i+casc  Mout_i+casc|-- Yi --> mirror i --> OUTi
             <--- Di ------|       well VR     well VC    |
                           +-----------------------------+
- biasgen (from IREF): bias currents, VD0, VBN, VBP, CI = VR - Vsh, CO = VC - Vsh
+ conveyor i also holds Min's drain XIi at XR (0.21 V below VR);
+ mirror i also holds Mout's drain XOi about n UT ln 64 below VC
+ biasgen (from IREF): bias currents, VD0, VBN, VBP
 ```
 
 ## 1. Results
 
 The table below holds every row of the specification from the sign-off
-run `signoff run signoff/chunorm.toml` (the run that CI makes). Every
-figure is from the schematic, at the three corners of the lock: tt
-(1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C).
-Nothing is drawn yet, so no figure is from an extracted layout, and
-there is no model yet.
+run `signoff run signoff/chunorm.toml` (the run that CI makes) at the
+three corners of the lock: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+0 C) and ff_hot (ff, 1.98 V, 70 C). The core and the Itot source are
+drawn, and every figure comes from their extracted layout with the
+other blocks as schematics. There is no model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| share_typ | 3% at tt | 2.67% | | | met |
-| share_corners | 5% | 2.67% | 4.32% | 8.34% | missed at ff_hot |
-| mismatch_out1 to 4 | sigma 3% | 1.04 to 1.48% | | | met |
-| function_typ | 3% at tt | 2.78% | | | met |
-| function_corners | 5% | 2.78% | 4.38% | 8.33% | missed at ff_hot |
-| rssi_linearity | 1 dB | 0.14 dB | 0.20 dB | 0.08 dB | met |
-| settling | 10 us | 26.0 us | 36.4 us | 31.7 us | missed |
+| share_typ | 3% at tt | 2.52% | | | met |
+| share_corners | 5% | 2.52% | 3.44% | 1.77% | met |
+| mismatch_out1 to 4 | sigma 3% | 0.85 to 1.56% | | | met |
+| function_typ | 3% at tt | 2.54% | | | met |
+| function_corners | 5% | 2.54% | 3.44% | 1.74% | met |
+| rssi_linearity | 1 dB | 0.14 dB | 0.18 dB | 0.09 dB | met |
+| settling | 10 us | 17.9 us | 15.8 us | 21.5 us | missed |
 | pm_buffer | 55 deg | 72.1 | 77.1 | 67.6 | met |
-| pm_conveyor | 45 deg | 61.9 | 58.4 | 62.9 | met |
-| pm_rail | 45 deg | 53.4 | 58.4 | 48.0 | met |
-| startup | 5 ms | 4.64 ms | 4.36 ms | 5.70 ms | missed at ff_hot |
-| power | 65 uW at tt | 62.0 uW | | | met |
+| pm_conveyor | 45 deg | 56.7 | 56.7 | 54.5 | met |
+| pm_rail | 45 deg | 61.8 | 66.7 | 56.0 | met |
+| startup | 5 ms | 3.79 ms | 0.84 ms | 4.71 ms | met |
+| power | 65 uW at tt | 52.4 uW | | | met |
 | model_agreement | 1.5 points | | | | not built |
-| share_300pA_hot (stretch, 70 C) | 5% | 26.6% | 25.8% | 27.7% | missed |
-| rssi_wide (stretch) | 1 dB | 0.15 dB | 0.24 dB | 0.12 dB | met |
+| share_300pA_hot (stretch, 70 C) | 5% | 8.7% | 8.2% | 9.5% | missed |
+| rssi_wide (stretch) | 1 dB | 0.16 dB | 0.21 dB | 0.10 dB | met |
 
 The configuration adds rows of its own for cases found in review.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| d_above_in (D above IN) | 0.32 V | 0.41 V | 0.45 V | 0.36 V | met |
+| d_above_in (D above IN) | 0.32 V | 0.41 V | 0.46 V | 0.36 V | met |
 | rail_m1_saturated (VSD of M1) | 0.1 V | 1.12 V | 0.94 V | 1.30 V | met |
-| d_window (input cascode margin) | 0.1 V | 20 mV | 8 mV | 19 mV | missed |
-| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 4.08%, 8.74% | | missed at 70 C |
+| d_window (input cascode margin) | 0.1 V | 0.42 V | 0.19 V | 0.64 V | met |
+| pm_regulator (drain regulators, 0.3 nA to 1 uA) | 45 deg | 58.3 | 62.3 | 55.2 | met |
+| drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.30 mV | 8.9 mV | missed at ff_hot |
+| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.26%, 1.65% | | met |
 
-The RSSI slope is -87.4 mV per decade at tt, -79.2 at ss_cold and
--100.3 at ff_hot (rssi bench). After a falling step an output of
-0.33 nA takes about 15 ms to come within 5% (steps bench), which is why
-the settling and start-up rows are missed; doc/failures.rst, entry 8,
-gives the cause.
+The drawn core's own configuration, `signoff run signoff/core.toml`,
+holds core_share_typ on the extracted core and Itot source at tt
+(@CORESHARE@ against 3%), with DRC clean, LVS matched and both planted
+faults caught. The drawn core takes 0.146 mm2 and the Itot source
+0.0035 mm2.
+
+The RSSI slope is -87.1 mV per decade at tt, -79.0 at ss_cold and
+-99.9 at ff_hot (rssi bench). Power at tt splits into 15.9 uW of bias,
+31.1 uW of conveyors, 0.4 uW of mirrors with their regulators and
+5.0 uW of buffer (power bench). Settling is set by the falling outputs
+at every corner, and the step back from 250 to 25 nA takes 48 to
+66 us (settle bench). doc/failures.rst, entries 16, 18 and 20, gives
+the causes and the attempts.
 
 ## 2. Getting started
 
@@ -79,20 +93,24 @@ Two commands set up and check a fresh machine, from the project's root:
     make typ        # the whole circuit at tt, inputs stepped from 1 nA to 1 uA
     bash .ci/run    # installs what is missing, then make check
 
-`make check` netlists every schematic, runs the measurement tests and
-then `signoff run signoff/chunorm.toml`, and prints signoff/pending.
+`make check` netlists every schematic, draws the core and the Itot
+source, runs the measurement tests, then `signoff run` on
+signoff/chunorm.toml and signoff/core.toml, and prints signoff/pending
+and both verdicts. A whole run takes about @CITIME@ minutes on 8 cores.
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
-sweep). `make layout`, `lvs`, `pex`, `model`, `datasheet` and
-`sweep-long` are not built yet and fail with that message.
+sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
+both drawn cells). `make model`, `datasheet` and `sweep-long` are not
+built yet and fail with that message.
 
 ## 3. Tools
 
 The project needs the SKY130 kit (sky130A) under $PDK_ROOT, xschem,
-ngspice 45, tclsh with tcltest, GNU make and the sign-off command
-`signoff`. `signoff` is the project's sign-off: it judges every row on
-the transistor benches at the locked corners. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+ngspice 45, Magic, Netgen, KLayout, tclsh with tcltest, GNU make and the
+sign-off command `signoff`. `signoff` is the project's sign-off: it
+judges every row on the transistor benches at the locked corners, and
+for the drawn cells it adds DRC, LVS and extraction. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending.
 
 ## 4. Layout of the project
 
@@ -100,19 +118,17 @@ everything that failed stands in signoff/pending.
 |---|---|
 | xschem | leaf cells: conveyor, core, itot, rail, biasgen, mirror, buffer |
 | netlist | bias.spice and chunorm.spice, the netlists above the leaves |
+| layout | Magic Tcl scripts of the core and the Itot source, and the script of the core's picture |
 | benches | one ngspice deck per sign-off bench, the fixture, gmid.sp |
 | benches/blocks | block testbenches used while designing |
 | benches/post | Tcl measurements on the benches' data files |
-| signoff | configuration, locked limits and the pending list |
+| signoff | configurations, locked limits and the pending list |
 | tests | measurement tests, test cases and planted faults |
-| doc | design notes, design review and design failures |
+| doc | design notes, design review, design failures and the picture of the drawn core |
 
 ## 5. Open items
 
 signoff/pending lists every row that is not met and every part that is
-not built, each with its reason. At this state they are:
-share_corners, function_corners, settling, startup, model_agreement,
-d_window and share_ss_warm (rows), and the core and Itot layouts, the extracted-core share figure,
-the Verilog-A model, the datasheet, the long sweep, the layout and
-model faults, and the runs at the crossings of the specification's
-ranges (parts).
+not built, each with its reason. At this state they are settling and drain_levels (rows measured and
+missed), model_agreement (row not built), and the Verilog-A model, the
+datasheet, the long sweep and the model's planted fault (parts).
