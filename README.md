@@ -74,7 +74,7 @@ The configuration adds rows of its own for cases found in review.
 
 The drawn core's own configuration, `signoff run signoff/core.toml`,
 holds core_share_typ on the extracted core and Itot source at tt
-(@CORESHARE@ against 3%), with DRC clean, LVS matched and both planted
+(2.52% against 3%), with DRC clean, LVS matched and both planted
 faults caught. The drawn core takes 0.146 mm2 and the Itot source
 0.0035 mm2.
 
@@ -96,7 +96,8 @@ Two commands set up and check a fresh machine, from the project's root:
 `make check` netlists every schematic, draws the core and the Itot
 source, runs the measurement tests, then `signoff run` on
 signoff/chunorm.toml and signoff/core.toml, and prints signoff/pending
-and both verdicts. A whole run takes about @CITIME@ minutes on 8 cores.
+and both verdicts. A whole run took 38 minutes on 8 cores (26 for the whole circuit and
+13 for the drawn cells), over the 30 minutes aimed at.
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
 both drawn cells). `make model`, `datasheet` and `sweep-long` are not
