@@ -99,6 +99,12 @@ puts XO about n UT ln 64 below VC (0.13 to 0.17 V over the corners).
 Its tail is about a seventh of the output current, clamped near 10 nA,
 and its 1.5 pF capacitor also returns to the gate line.
 
+``loop_regulator`` opens both regulators of channel 1 on their port
+pairs of ``chunorm_open`` with the channel at 0.3 nA, 1 nA, 10 nA,
+100 nA and 1 uA. The input regulator keeps 82 to 92 degrees and the
+output regulator 55 to 84 degrees over the three corners, lowest at
+0.3 nA on ff_hot (``signoff sim``, extracted core).
+
 3. Conveyor
 ===========
 

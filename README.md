@@ -61,14 +61,16 @@ other blocks as schematics. There is no model yet.
 | share_300pA_hot (stretch, 70 C) | 5% | 8.7% | 8.2% | 9.5% | missed |
 | rssi_wide (stretch) | 1 dB | 0.16 dB | 0.21 dB | 0.10 dB | met |
 
-The configuration adds rows of its own for cases found in review.
+The configuration adds rows of its own for cases found in review. The
+pm_regulator figures come from `signoff sim` runs of the regulator loop
+bench at each corner, after it gained the input-side regulator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | d_above_in (D above IN) | 0.32 V | 0.41 V | 0.46 V | 0.36 V | met |
 | rail_m1_saturated (VSD of M1) | 0.1 V | 1.12 V | 0.94 V | 1.30 V | met |
 | d_window (input cascode margin) | 0.1 V | 0.42 V | 0.19 V | 0.64 V | met |
-| pm_regulator (drain regulators, 0.3 nA to 1 uA) | 45 deg | 58.3 | 62.3 | 55.2 | met |
+| pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 58.1 | 62.0 | 55.0 | met |
 | drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.30 mV | 8.9 mV | missed at ff_hot |
 | share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.26%, 1.65% | | met |
 
@@ -96,8 +98,9 @@ Two commands set up and check a fresh machine, from the project's root:
 `make check` netlists every schematic, draws the core and the Itot
 source, runs the measurement tests, then `signoff run` on
 signoff/chunorm.toml and signoff/core.toml, and prints signoff/pending
-and both verdicts. A whole run took 38 minutes on 8 cores (26 for the whole circuit and
-13 for the drawn cells), over the 30 minutes aimed at.
+and both verdicts. A whole run took 38 minutes on 8 cores (26 for the
+whole circuit and 13 for the drawn cells), over the 30 minutes aimed
+at.
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
 both drawn cells). `make model`, `datasheet` and `sweep-long` are not
