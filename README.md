@@ -98,7 +98,7 @@ Two commands set up and check a fresh machine, from the project's root:
 `make check` netlists every schematic, draws the core and the Itot
 source, runs the measurement tests, then `signoff run` on
 signoff/chunorm.toml and signoff/core.toml, and prints signoff/pending
-and both verdicts. A whole run took 38 minutes on 8 cores (26 for the
+and both verdicts. A whole run took 38 to 43 minutes on 8 cores (26 for the
 whole circuit and 13 for the drawn cells), over the 30 minutes aimed
 at.
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
