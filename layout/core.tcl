@@ -43,14 +43,8 @@ proc translinear {x0 units well_net drain_prefix bus_top} {
         set turn [concat [lrange $order $shift end] [lrange $order 0 [expr {$shift - 1}]]]
         set pattern [concat $turn [lreverse $turn]]
 
-        set outer [stripe pdiff pdc $x $column 0 $y2]
-        lappend sources $outer
-        set x [expr {$x + $column}]
-        set dummy [gate pfethvt $x $length 0 $y2 1]
-        rect li [expr {$outer - 0.085}] [expr {$y2 - 0.1}] [expr {$dummy + 0.085}] [expr {$y2 + 0.60}]
-        set x [expr {$x + $length}]
-        lappend sources [stripe pdiff pdc $x $column 0 $y2]
-        set x [expr {$x + $column}]
+        lassign [dummy_finger pfethvt $x $length $y2] x outer inner
+        lappend sources $outer $inner
 
         foreach device $pattern {
             lappend gates [list [gate pfethvt $x $length 0 $y2 1] $device]

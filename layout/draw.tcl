@@ -116,3 +116,15 @@ proc finish {cell left bottom right top} {
     gds write $::out
     quit -noprompt
 }
+
+# dummy finger from x, its gate tied to the outer source stripe;
+# returns the x after it and both source stripe centres
+proc dummy_finger {type x len y2} {
+    set outer [stripe pdiff pdc $x $::column 0 $y2]
+    set x [expr {$x + $::column}]
+    set dummy [gate $type $x $len 0 $y2 1]
+    rect li [expr {$outer - 0.085}] [expr {$y2 - 0.1}] [expr {$dummy + 0.085}] [expr {$y2 + 0.60}]
+    set x [expr {$x + $len}]
+    set inner [stripe pdiff pdc $x $::column 0 $y2]
+    return [list [expr {$x + $::column}] $outer $inner]
+}

@@ -49,14 +49,8 @@ set sources {}
 set drains {}
 set gates {}
 
-set outer [stripe pdiff pdc $x $column 0 $y2]
-lappend sources $outer
-set x [expr {$x + $column}]
-set dummy [gate pfet $x $length 0 $y2 1]
-rect li [expr {$outer - 0.085}] [expr {$y2 - 0.1}] [expr {$dummy + 0.085}] [expr {$y2 + 0.60}]
-set x [expr {$x + $length}]
-lappend sources [stripe pdiff pdc $x $column 0 $y2]
-set x [expr {$x + $column}]
+lassign [dummy_finger pfet $x $length $y2] x outer inner
+lappend sources $outer $inner
 foreach device $pattern {
     lappend gates [gate pfet $x $length 0 $y2 1]
     set x [expr {$x + $length}]
