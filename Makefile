@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 typ: netlist layout
 	signoff sim $(CONFIG) steps --corner tt
 
-corners: netlist layout
+corners: netlist layout model
 	signoff run $(CONFIG) --only spec
 
 mc: netlist layout
@@ -64,10 +64,10 @@ test:
 	@awk '/Total/ {print "measure: " $$5 " passed, " $$9 " failed"}' build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
 
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run $(CONFIG)
 
-check: netlist layout test
+check: netlist layout model test
 	@rm -f build/verdicts
 	@for config in $(CONFIGS); do \
 	  if signoff run $$config; then verdict=pass; else verdict=fail; fi; \
@@ -96,9 +96,18 @@ lvs pex: netlist layout
 	signoff extract signoff/core.toml $(LAYOUTS)
 
 # ==================================================================
+# Model
+# ==================================================================
+model: build/model/chunorm.osdi
+
+build/model/chunorm.osdi: model/chunorm.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ==================================================================
 # Parts not built yet
 # ==================================================================
-sweep-long model datasheet:
+sweep-long datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -292,6 +292,131 @@ test case-names {ngspice numbers become engineering names} -body {
 } -result {in_1n d_1u d_100n sum4n}
 
 # ==================================================================
+# Model parameters
+# ==================================================================
+test line-known {slope and intercept of an exact line} -body {
+    lassign [measure::fit_line {-1 0 2} {5 3 -1}] slope intercept
+    list [near $slope -2.0 1e-9] [near $intercept 3.0 1e-9]
+} -result {1 1}
+
+test line-flat {one x value has no slope} -body {
+    measure::fit_line {1 1 1} {1 2 3}
+} -returnCodes error -match glob -result {*two different x*}
+
+test line-short {one point is not a line} -body {
+    measure::fit_line {1} {1}
+} -returnCodes error -match glob -result {*two or more*}
+
+test offsets-known {total and signed offsets at equal inputs} -body {
+    lassign [measure::offsets {1e-7 1e-7 1e-7 1e-7 2.5e-7 2.6e-7 2.4e-7 2.5e-7}] total first second third
+    list [near $total 1e-6 1e-9] [near $first 0.0 1e-9] [near $second 0.04 1e-9] [near $third -0.04 1e-9]
+} -result {1 1 1 1}
+
+test offsets-unequal {offsets need equal inputs} -body {
+    measure::offsets {1e-7 1e-8 1e-7 1e-7 2.5e-7 2.5e-7 2.5e-7 2.5e-7}
+} -returnCodes error -match glob -result {*equal inputs*}
+
+proc pair_row {inputs exponent deltas} {
+    set row $inputs
+    foreach input $inputs delta $deltas {
+        lappend row [expr {(1.0 + $delta) * $input ** $exponent}]
+    }
+    return $row
+}
+
+test exponent-known {exponent above and below 1, offsets removed} -body {
+    set deltas {0.01 -0.02 0.0 0.03}
+    list [near [measure::pair_exponent [pair_row {1e-6 1e-8 1e-8 3e-9} 1.01 $deltas] $deltas] 1.01 1e-9] \
+         [near [measure::pair_exponent [pair_row {1e-6 1e-8 1e-8 3e-9} 0.99 $deltas] $deltas] 0.99 1e-9]
+} -result {1 1}
+
+test exponent-negative {a negative output fails} -body {
+    measure::pair_exponent {1e-6 1e-8 1e-8 1e-8 1e-7 -1e-9 1e-9 1e-9} {0 0 0 0}
+} -returnCodes error -match glob -result {*positive*}
+
+test pair-shares {offsets and exponent move the shares} -body {
+    set equal [measure::pair_shares {1e-7 1e-7 1e-7 1e-7} 1e-6 {0.02 0 0 0} 0 1 0]
+    set spread [measure::pair_shares {1e-6 1e-8 1e-8 1e-8} 1e-6 {0 0 0 0} 0 1.01 0]
+    list [near [lindex $equal 0] [expr {1e-6 * 1.02 / 4.02}] 1e-9] \
+         [near [lindex $spread 1] [expr {1e-6 / (100 ** 1.01 + 3)}] 1e-9]
+} -result {1 1}
+
+proc law_rows {offset alpha0 alpha1 deltas} {
+    set rows {}
+    foreach inputs {{1.5e-7 1.5e-9 1.5e-9 1.5e-9} {1e-6 1e-6 1.5e-9 1e-6} {1.5e-8 1.5e-9 1.5e-9 1.5e-8}
+                    {1e-6 1.5e-9 1.5e-7 1.5e-8} {1.5e-9 1e-6 1e-6 1.5e-9}} {
+        lappend rows [concat $inputs [measure::pair_shares $inputs 1e-6 $deltas $offset $alpha0 $alpha1]]
+    }
+    return $rows
+}
+
+test pair-law-known {offset and exponent line recovered} -body {
+    set deltas {0.01 0 -0.01 0}
+    lassign [measure::fit_pair_law [law_rows 2e-11 1.001 0.0024 $deltas] 1e-6 $deltas] offset alpha0 alpha1
+    list [near $offset 2e-11 0.05] [near $alpha0 1.001 1e-5] [near $alpha1 0.0024 0.02]
+} -result {1 1 1}
+
+test pair-law-sign {a falling exponent is recovered with its sign} -body {
+    set deltas {0 0 0 0}
+    lassign [measure::fit_pair_law [law_rows 0 0.999 -0.002 $deltas] 1e-6 $deltas] offset alpha0 alpha1
+    list [near $offset 0 1e-15] [near $alpha0 0.999 1e-5] [near $alpha1 -0.002 0.02]
+} -result {1 1 1}
+
+test pair-law-equal {equal inputs give no exponent} -body {
+    measure::fit_pair_law [list {1e-7 1e-7 1e-7 1e-7 2.5e-7 2.5e-7 2.5e-7 2.5e-7} \
+        {1e-6 1e-8 1e-8 1e-8 9e-7 3e-8 3e-8 3e-8} {1e-6 1e-9 1e-8 1e-8 9e-7 1e-9 3e-8 3e-8}] 1e-6 {0 0 0 0}
+} -returnCodes error -match glob -result {*unequal inputs*}
+
+test pair-law-short {two points are too few} -body {
+    measure::fit_pair_law [lrange [law_rows 0 1 0 {0 0 0 0}] 0 1] 1e-6 {0 0 0 0}
+} -returnCodes error -match glob -result {*three or more*}
+
+proc lag {tau} {
+    set frequencies {}
+    set magnitudes {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set frequency [expr {10.0 ** (1 + $k / 20.0)}]
+        lappend frequencies $frequency
+        lappend magnitudes [expr {1.0 / sqrt(1.0 + (2 * acos(-1) * $frequency * $tau) ** 2)}]
+    }
+    return [list $frequencies $magnitudes]
+}
+
+test tau-known {time constant of a first-order lag} -body {
+    list [near [measure::time_constant {*}[lag 1e-6]] 1e-6 0.01] \
+         [near [measure::time_constant {*}[lag 2e-6]] 2e-6 0.01]
+} -result {1 1}
+
+test tau-flat {a transfer that never falls fails} -body {
+    measure::time_constant {10 100 1000} {1 1 1}
+} -returnCodes error -match glob -result {*never falls*}
+
+proc shares {inputs errors} {
+    set row $inputs
+    set sum [::tcl::mathop::+ {*}$inputs]
+    foreach input $inputs error $errors {
+        lappend row [expr {1e-6 * $input / $sum * (1.0 + $error / 100.0)}]
+    }
+    return $row
+}
+
+test gap-known {worst gap in points, either order} -body {
+    set model [list [shares {1e-9 1e-8 1e-7 1e-6} {1 0 0 0}] [shares {1e-9 1e-9 1e-9 1e-9} {0 0 0 0}]]
+    set transistors [list [shares {1e-9 1e-8 1e-7 1e-6} {-1 0 0 0}] [shares {1e-9 1e-9 1e-9 1e-9} {0 0.5 0 0}]]
+    list [near [measure::share_gap $model $transistors] 2.0 1e-6] \
+         [near [measure::share_gap $transistors $model] 2.0 1e-6]
+} -result {1 1}
+
+test gap-patterns {different patterns are not compared} -body {
+    measure::share_gap [list [shares {1e-9 1e-8 1e-7 1e-6} {0 0 0 0}]] [list [shares {1e-8 1e-8 1e-7 1e-6} {0 0 0 0}]]
+} -returnCodes error -match glob -result {*patterns differ*}
+
+test gap-count {a missing pattern fails} -body {
+    set row [shares {1e-9 1e-8 1e-7 1e-6} {0 0 0 0}]
+    measure::share_gap [list $row $row] [list $row]
+} -returnCodes error -match glob -result {*model has 2 patterns*}
+
+# ==================================================================
 # Command line
 # ==================================================================
 test figures-share {share figure from a case folder} -body {

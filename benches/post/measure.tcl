@@ -273,3 +273,161 @@ proc measure::phase_margin {frequencies gains phases} {
     }
     error "loop gain never falls through 0 dB"
 }
+
+# ==================================================================
+# Model parameters
+# ==================================================================
+
+# Least-squares line through points; returns slope and intercept
+proc measure::fit_line {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line needs two or more points, with one y for every x"
+    }
+    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "a line needs two different x values"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Sum of the outputs and each output's offset from a quarter of it,
+# from an operating point with four equal inputs
+proc measure::offsets {row} {
+    set inputs [lrange $row 0 3]
+    if {[llength [lsort -unique -real $inputs]] != 1} {
+        error "offsets need four equal inputs: $row"
+    }
+    set total [::tcl::mathop::+ {*}[lrange $row 4 7]]
+    if {$total <= 0} {
+        error "outputs must be positive: $row"
+    }
+    set result [list $total]
+    foreach output [lrange $row 4 7] {
+        lappend result [expr {4.0 * $output / $total - 1.0}]
+    }
+    return $result
+}
+
+# Exponent of the pair law, Iout proportional to (1+delta) I^alpha,
+# fitted over the four channels of one operating point
+proc measure::pair_exponent {row deltas} {
+    set xs {}
+    set ys {}
+    foreach input [lrange $row 0 3] output [lrange $row 4 7] delta $deltas {
+        if {$input <= 0 || $output <= 0} {
+            error "currents must be positive: $row"
+        }
+        lappend xs [expr {log($input)}]
+        lappend ys [expr {log($output / (1.0 + $delta))}]
+    }
+    return [lindex [measure::fit_line $xs $ys] 0]
+}
+
+# Time constant of a first-order lag with the same -3 dB frequency as
+# a transfer magnitude, taken against its value at the first frequency
+proc measure::time_constant {frequencies magnitudes} {
+    set reference [lindex $magnitudes 0]
+    if {$reference <= 0} {
+        error "transfer magnitude must be positive"
+    }
+    set target [expr {$reference / sqrt(2.0)}]
+    set previous_f {}
+    foreach frequency $frequencies magnitude $magnitudes {
+        if {$magnitude < $target} {
+            if {$previous_f eq {}} {
+                error "transfer is below -3 dB at the first frequency"
+            }
+            set fraction [expr {log($previous_m / $target) / log($previous_m / $magnitude)}]
+            set corner [expr {$previous_f * ($frequency / $previous_f) ** $fraction}]
+            return [expr {1.0 / (2.0 * acos(-1) * $corner)}]
+        }
+        set previous_f $frequency
+        set previous_m $magnitude
+    }
+    error "transfer never falls 3 dB"
+}
+
+# Shares of the pair law, Iout_i = itot (1+delta_i) g_i / sum_j (1+delta_j) g_j
+# with g = ((I + offset) / itot)^alpha and alpha = alpha0 + alpha1 ln(sum / itot)
+proc measure::pair_shares {inputs itot deltas offset alpha0 alpha1} {
+    set sum [::tcl::mathop::+ {*}$inputs]
+    set alpha [expr {$alpha0 + $alpha1 * log($sum / $itot)}]
+    set weights {}
+    foreach input $inputs delta $deltas {
+        lappend weights [expr {(1.0 + $delta) * exp($alpha * log(($input + $offset) / $itot))}]
+    }
+    set total [::tcl::mathop::+ {*}$weights]
+    return [lmap weight $weights {expr {$itot * $weight / $total}}]
+}
+
+# Offset current and exponent line of the pair law that best fit a set
+# of operating points with unequal inputs.  For each trial offset, the
+# exponent of every point is fitted, and a line in ln(sum) through
+# them; the offset with the least RMS share error is kept.
+proc measure::fit_pair_law {rows itot deltas {offsets {}}} {
+    if {[llength $rows] < 3} {
+        error "the pair law needs three or more operating points"
+    }
+    if {$offsets eq {}} {
+        for {set step 0} {$step <= 50} {incr step} {
+            lappend offsets [expr {$step * 1e-12}]
+        }
+    }
+    set best {}
+    foreach offset $offsets {
+        set sums {}
+        set exponents {}
+        foreach row $rows {
+            set inputs [lrange $row 0 3]
+            if {[llength [lsort -unique -real $inputs]] < 2} {
+                error "the pair law needs unequal inputs: $row"
+            }
+            set shifted [lmap input $inputs {expr {$input + $offset}}]
+            lappend sums [expr {log([::tcl::mathop::+ {*}$inputs] / $itot)}]
+            lappend exponents [measure::pair_exponent [concat $shifted [lrange $row 4 7]] $deltas]
+        }
+        lassign [measure::fit_line $sums $exponents] alpha1 alpha0
+        set squares 0.0
+        foreach row $rows {
+            set shares [measure::pair_shares [lrange $row 0 3] $itot $deltas $offset $alpha0 $alpha1]
+            foreach a [measure::share_errors [concat [lrange $row 0 3] $shares]] \
+                    b [measure::share_errors $row] {
+                set squares [expr {$squares + ($a - $b) ** 2}]
+            }
+        }
+        set rms [expr {sqrt($squares / (4.0 * [llength $rows]))}]
+        if {$best eq {} || $rms < [lindex $best 0]} {
+            set best [list $rms $offset $alpha0 $alpha1]
+        }
+    }
+    return [lrange $best 1 end]
+}
+
+# Worst difference in share error between two runs of the same
+# patterns, in points
+proc measure::share_gap {model transistors {itot 1e-6}} {
+    if {[llength $model] != [llength $transistors]} {
+        error "model has [llength $model] patterns, transistors [llength $transistors]"
+    }
+    set worst 0.0
+    foreach left $model right $transistors {
+        foreach a [lrange $left 0 3] b [lrange $right 0 3] {
+            if {abs($a - $b) > 1e-6 * abs($b)} {
+                error "patterns differ: $left against $right"
+            }
+        }
+        foreach a [measure::share_errors $left $itot] b [measure::share_errors $right $itot] {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+    }
+    return $worst
+}
