@@ -63,6 +63,7 @@ test:
 	tclsh tests/measure.test | tee build/measure.log
 	@awk '/Total/ {print "measure: " $$5 " passed, " $$9 " failed"}' build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
+	python3 -m unittest tests/test_datasheet.py
 
 signoff: netlist layout model
 	signoff run $(CONFIG)
@@ -104,11 +105,18 @@ build/model/chunorm.osdi: model/chunorm.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# The long sweeps run the model bench at each corner in turn, which
+# takes about 15 minutes a corner, so they stay out of CI.
+sweep-long: netlist layout model
+	tclsh benches/sweep_long.tcl
+
 # ==================================================================
-# Parts not built yet
+# Datasheet
 # ==================================================================
-sweep-long datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# From the last sign-off runs in build/signoff and the long-sweep
+# records in doc/records
+datasheet:
+	python3 doc/datasheet.py build/signoff doc/records
 
 clean:
 	rm -rf build

@@ -37,6 +37,14 @@ test share-order {the worst row wins in either order} -body {
          [near [measure::share_error [list $large $small]] 4.0 1e-6]
 } -result {1 1}
 
+test share-worst {the worst point is named, in either order} -body {
+    set small {1e-9 1e-9 1e-9 1e-9 2.51e-7 2.5e-7 2.5e-7 2.5e-7}
+    set large {1e-8 1e-9 1e-9 1e-9 7.6923e-7 7.6923e-8 7.6923e-8 7.4e-8}
+    lassign [measure::worst_share [list $small $large]] first where_first
+    lassign [measure::worst_share [list $large $small]] second where_second
+    list [near $first 3.8 1e-3] [expr {$where_first eq $large}] [near $second 3.8 1e-3] [expr {$where_second eq $large}]
+} -result {1 1 1 1}
+
 test share-file {worst of the case file} -body {
     set rows [measure::read_rows [file join $cases share share.dat] point 8]
     near [measure::share_error $rows] 2.0 1e-4
@@ -424,6 +432,15 @@ test figures-share {share figure from a case folder} -body {
     regexp {err_pct = ([0-9.e+-]+)} $output -> value
     near $value 2.0 1e-4
 } -result 1
+
+test figures-offsets {largest offset of either sign} -body {
+    set low [exec tclsh $figures offsets [file join $cases offsets]]
+    set high [exec tclsh $figures offsets [file join $cases offsets_high]]
+    regexp {spread_pct = ([0-9.e+-]+)} $low -> first
+    regexp {spread_pct = ([0-9.e+-]+)} $high -> second
+    regexp {delta2_pct = ([0-9.e+-]+)} $low -> channel
+    list [near $first 8.0 1e-4] [near $second 6.0 1e-4] [near $channel -8.0 1e-4]
+} -result {1 1 1}
 
 test figures-garbled {a garbled data file exits with an error} -body {
     catch {exec tclsh $figures share [file join $cases garbled]}

@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|core|mc|steps|rssi|settle|startup|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|startup|power|loop \[folder\]"
     exit 2
 }
 
@@ -50,6 +50,18 @@ switch -- $bench {
         foreach error [measure::share_errors [lindex $rows 0]] {
             emit err[incr channel]_pct $error
         }
+    }
+    offsets {
+        set rows [measure::read_rows [data mc.dat] point 8]
+        if {[llength $rows] != 1} {
+            error "offsets: expected one operating point"
+        }
+        set offsets [lrange [measure::offsets [lindex $rows 0]] 1 end]
+        set channel 0
+        foreach offset $offsets {
+            emit delta[incr channel]_pct [expr {100.0 * $offset}]
+        }
+        emit spread_pct [expr {100.0 * max(abs([tcl::mathfunc::min {*}$offsets]), [tcl::mathfunc::max {*}$offsets])}]
     }
     steps {
         set rows [measure::read_rows [data steps.dat] point 8]

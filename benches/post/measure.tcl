@@ -107,6 +107,24 @@ proc measure::share_error {rows {itot 1e-6}} {
     return [expr {abs($worst)}]
 }
 
+# Worst share error and the operating point that gives it
+proc measure::worst_share {rows {itot 1e-6}} {
+    set worst -1.0
+    set where {}
+    foreach row $rows {
+        foreach error [measure::share_errors $row $itot] {
+            if {abs($error) > $worst} {
+                set worst [expr {abs($error)}]
+                set where $row
+            }
+        }
+    }
+    if {$where eq {}} {
+        error "no operating points"
+    }
+    return [list $worst $where]
+}
+
 # Signed share error of each output at one operating point, in %
 proc measure::share_errors {row {itot 1e-6}} {
     set inputs [lrange $row 0 3]
