@@ -68,11 +68,19 @@ test:
 signoff: netlist layout model
 	signoff run $(CONFIG)
 
+# Both configurations run at once, each into its own log, because the
+# drawn cells' checks would otherwise wait for the whole circuit.
 check: netlist layout model test
-	@rm -f build/verdicts
+	@rm -f build/verdicts build/*.verdict
 	@for config in $(CONFIGS); do \
-	  if signoff run $$config; then verdict=pass; else verdict=fail; fi; \
-	  echo "$$config: $$verdict" >> build/verdicts; \
+	  name=$$(basename $$config .toml); \
+	  ( if signoff run $$config > build/$$name.signoff 2>&1; then verdict=pass; else verdict=fail; fi; \
+	    echo "$$config: $$verdict" > build/$$name.verdict ) & \
+	done; wait
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff; \
+	  cat build/$$name.verdict >> build/verdicts 2>/dev/null || echo "$$config: fail" >> build/verdicts; \
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending

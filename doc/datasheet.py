@@ -30,7 +30,7 @@ PLOT_DPI = 100
 SWEEP_HEADER = ["corner", "patterns", "seed", "share_err_pct", "worst_pattern",
                 "rssi_lin_db", "rssi_points", "seconds", "date"]
 MODEL_HEADER = ["corner", "itot_na", "delta1_pct", "delta2_pct", "delta3_pct",
-                "delta4_pct", "alpha0", "alpha1", "n", "vr0_v", "tau_us",
+                "delta4_pct", "ioff_pa", "alpha0", "alpha1", "n", "vr0_v", "tau_us",
                 "gap_pct", "date"]
 MODEL_PARAMETERS = MODEL_HEADER[1:-2]
 
@@ -177,7 +177,8 @@ def parse_where(where, context):
 
 def read_record(path, header):
     text = read_text(path, "record")
-    reader = csv.reader(text.splitlines())
+    # the generator's own note comes first
+    reader = csv.reader(line for line in text.splitlines() if not line.startswith("#"))
     found = next(reader, None)
     if found != header:
         raise DatasheetError(f"{path}: expected header {','.join(header)}")
@@ -829,7 +830,8 @@ class Datasheet:
             "The rssi bench")
 
         slopes = sorted((value["temp"] if value["temp"] is not None else self.corner_temps.get(value["corner"]),
-                         value["value"]) for value in self.values_of(self.chunorm, "rssi_slope")
+                         value["value"]) for name in ("rssi_slope", "rssi_slope_temps")
+                        for value in self.values_of(self.chunorm, name)
                         if value["corner"] == "tt")
         if slopes:
             self.add(paragraph(f"The slope at tt over temperature is given below "
@@ -908,18 +910,22 @@ class Datasheet:
         self.add(heading(8, "Model"))
         self.add(paragraph(
             "The Verilog-A model, run under OpenVAF, computes each output as "
-            "Iout_i = Itot (1 + delta_i) I_i / sum_j (1 + delta_j) I_j through a first-order "
-            "lag of time constant tau, with a moderate-inversion term (alpha0, alpha1) in the "
-            "pair law, and RSSI = VR0 + n UT ln(Itot / sum I). Its parameters come from block "
-            "simulations at the same corner, and it is compared with the transistors over "
-            "every pattern of the share bench, the worst gap being the agreement figure."))
+            "Iout_i = Itot (1 + delta_i) g(I_i) / sum_j (1 + delta_j) g(I_j) through a "
+            "first-order lag of time constant tau, and RSSI = VR0 - n UT ln(sum I / Itot). "
+            "The pair law is g(I) = (I + Ioff)^alpha, where alpha = alpha0 + alpha1 ln(sum I / Itot) "
+            "is the ratio of the slope factors of the input and output devices. Their gate drives "
+            "differ by VR - VC, which moves with the input sum, so alpha carries the "
+            "moderate-inversion term. The parameters come from simulations of the blocks at the "
+            "same corner, at operating points off the share grid, and the model is compared with "
+            "the transistors over every pattern of the share bench. The worst gap is the "
+            "agreement figure."))
 
         tt_figures = {}
         if self.chunorm.has_bench("model", "tt"):
             tt_figures = self.chunorm.figures("model", "tt")
         records = self.record("model_parameters.csv", MODEL_HEADER)
         header = ["Corner", "Itot (nA)", "delta1 (%)", "delta2 (%)", "delta3 (%)", "delta4 (%)",
-                  "alpha0", "alpha1", "n", "VR0 (V)", "tau (us)", "Gap (points)", "From"]
+                  "Ioff (pA)", "alpha0", "alpha1", "n", "VR0 (V)", "tau (us)", "Gap (points)", "From"]
         rows = []
         if tt_figures:
             rows.append(["tt"] + [fmt(tt_figures.get(name)) for name in MODEL_PARAMETERS]

@@ -107,18 +107,18 @@ specification.
    * - C3
      - A fixed VD0 and a gain of 2.5 move D out of its window.
      - serious
-     - Vsh lowered to 0.45 V, and the driver's balance level tracks VDD and the follower's threshold. D now stays above IN, but not 4 UT below the input cascode's source at 1 nA. Still open, listed in signoff/pending.
-     - row d_window, share.cascode_margin_v >= 0.1 V: 8 to 20 mV, missed. conveyor block bench at ff, 1.62 V, 70 C: D between 0.38 and 0.56 V.
+     - Vsh lowered to 0.45 V, and the driver's balance level tracks VDD and the follower's threshold. The input drain regulator then held Min's drain at XR, which moved the window (section 7).
+     - row d_window, share.cascode_margin_v >= 0.1 V at every corner: 0.19 to 0.64 V in the last sign-off run.
    * - C4
      - share_typ is judged on the schematic core, not the extracted one.
      - serious
-     - Not built: the core is not drawn yet. Listed as extracted_share_typ in signoff/pending.
-     - Not run.
+     - The core and the Itot source are drawn, and both configurations simulate their extracted netlists.
+     - share_typ in signoff/chunorm.toml and core_share_typ in signoff/core.toml, both on the extracted core: 2.52% at tt.
    * - C5
      - The model's constant share offsets cannot follow the pattern-dependent error.
      - serious
-     - Not built: the model is listed in signoff/pending with an inversion term and a comparison over every share pattern.
-     - Not run.
+     - The model's pair law carries an offset current and an exponent that moves with ln(sum), fitted on nine operating points off the share grid (section 8, M1).
+     - row model_agreement, model.gap_pct <= 1.5 points at tt over all 39 share patterns: see section 8.
 
 3. Changes made while designing
 ===============================

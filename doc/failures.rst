@@ -317,3 +317,18 @@ turns the model check off, so its runs went on with a negative Pclm,
 and the start-up bench at ss_cold gave no figure, its operating point
 failing with a singular matrix at MBI's source. MBI is now W = 0.45 um
 and MPT L = 18 um, which the check accepts at ss, tt and ff.
+
+22. Model exponent from two points
+==================================
+
+The first model bench took the pair exponent alpha from two spreads
+only, (100, 3.16, 3.16, 3.16) nA and (1, 1, 1, 0.0316) uA, and drew
+its line in ln(sum) through them. On the schematic at tt it missed
+model_agreement with 2.20 points, worst on the 1 nA channel of
+(1 uA, 1 nA, 1 uA, 1 uA), where the model read -3.57% against -1.37%.
+The exponent does not follow the sum alone: each spread also tilts it
+by its own levels and by the inputs' offset currents, so two points
+set a slope that was 50% too steep. The bench now fits the offset
+current and the exponent line over eight spreads and the settling
+point, all off the share grid, by least squares on the share error.
+The gap fell to 0.85 points on the schematic at tt.
