@@ -138,7 +138,7 @@ proc simulate {folder name outputs} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{(?n)^Error} {could not be simulated} {Transient op} {(?n)^ERROR}} {
+    foreach pattern {{(?n)^Error} {could not be simulated} {Transient op} {source stepping} {(?n)^ERROR}} {
         if {[regexp $pattern $text]} {
             error "$name: simulation trouble ($pattern) in $log"
         }

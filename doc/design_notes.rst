@@ -247,3 +247,72 @@ Total                        52.4 uW
 
 The mismatch run (``make mc SEED=7``, 30 samples, extracted core) gives
 a share sigma of 0.85 to 1.56% over the four outputs.
+
+8. Behavioural model
+====================
+
+The Verilog-A model (model/chunorm.va, compiled by ``make model`` with
+OpenVAF) holds each input at VREF through 1 kOhm and computes
+
+.. code-block:: text
+
+   Iout_i = Itot (1 + delta_i) g(I_i) / sum_j (1 + delta_j) g(I_j)
+   g(I)   = (I + Ioff) ^ alpha,   alpha = alpha0 + alpha1 ln(sum I / Itot)
+   RSSI   = VR0 - n UT ln(sum I / Itot)
+
+each through a first-order lag of time constant tau. The exponent
+alpha is the ratio of the slope factors of the input and output
+devices of a pair. Their sources sit at VR and VC, so their gate
+drives differ by VR - VC, which follows ln(sum I), and the slope factor
+of a device falls as it leaves weak inversion. alpha then moves with
+the input sum, and this term carries the pattern-dependent error that
+constant offsets cannot follow.
+
+The model bench (``signoff/chunorm.toml``, bench ``model``, a command
+bench running benches/model.tcl) simulates the whole signal path at
+the corner it is run for, with the core and the Itot source extracted.
+Ten operating points, all off the share grid, give the parameters:
+
+====================================  ==========================================
+Operating point (nA)                  Parameters
+====================================  ==========================================
+100, 100, 100, 100                    Itot (sum of outputs), delta_i
+250, 25, 25, 25, with AC on IN1       tau, from the -3 dB frequency of OUT1
+eight spreads from 1.5 nA to 1 uA     Ioff, alpha0, alpha1 (least squares)
+all ten                               n, VR0 (RSSI against ln(sum I))
+====================================  ==========================================
+
+The compiled model then runs the 39 patterns of the share bench, and
+the transistors run them too. model.gap_pct is the worst difference in
+share error between the two, in points. The first cut took alpha from
+two spreads only and missed the row (failures, entry 22).
+
+The figures below come from ``signoff sim signoff/chunorm.toml model
+--corner tt`` with the core and the Itot source extracted.
+
+==========================  ==============
+Figure                      tt
+==========================  ==============
+Itot                        1001.1 nA
+delta_1 to delta_4          0.00%
+Ioff                        0 pA
+alpha0                      1.0002
+alpha1                      0.00245
+n                           1.472
+VR0                         1.1677 V
+tau                         0.82 us
+Transistor share error      2.52%
+Model share error           2.69%
+Gap (model_agreement)       0.89 points
+==========================  ==============
+
+The offsets read zero because the drawn core is common centroid and the
+corners carry no mismatch. The tau of 0.82 us is the small-signal lag
+at the settled point. Large steps take longer, because the gate-line
+loop slews and the falling outputs discharge their drain nodes, so the
+model does not reproduce the settling row.
+
+The RSSI slope measured on the transistors at tt (rssi bench at 0, 27
+and 70 C) is -79.4, -87.1 and -99.4 mV per decade. It is proportional
+to absolute temperature within 0.3%, which gives a drift of
+-0.29 mV per decade per kelvin at an n of 1.46.

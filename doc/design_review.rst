@@ -339,3 +339,44 @@ The reviewer also found these sound: the input regulator at ff, 70 C,
 more), the mirror at ff, 70 C, 1.62 V (VDS of M1 0.10 V at 0.33 nA, Y
 0.556 V at 1 uA) and the uncancelled leakage with the extracted
 instance counts (about 2.7 pA against the 8 pA budget).
+
+8. Model, faults and run time
+=============================
+
+The model, its bench, the second circuit fault and the run-time
+changes were checked case by case in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - M1
+     - tt, schematic: with alpha taken from two spreads, the model reads -3.57% on the 1 nA channel of (1 uA, 1 nA, 1 uA, 1 uA) against -1.37% on the transistors, a gap of 2.20 points (found while designing).
+     - serious
+     - The offset current and the exponent line are fitted by least squares over nine operating points off the share grid (failures, entry 22).
+     - model_agreement at tt, extracted core: 0.89 points over the 39 share patterns.
+   * - M2
+     - signoff/chunorm.toml simulates the extracted core without LVS. A drawing slip that takes one unit out of Mout2 (its drain on the VC strap) reads -6.4% on output 2 at equal inputs, and the model then fits delta2 = -6.4% without complaint. Only core.toml's LVS would see it.
+     - serious
+     - Row share_offsets (systematic offset at every input 100 nA, at most 1%, every corner), and the slip is the planted fault tests/faults/output_unit_on_source.patch.
+     - offsets at tt: 0.00% clean, 6.38% with the patch (signoff sim of the patched copy). The fault entry of signoff/chunorm.toml.
+   * - M3
+     - ngspice falls back to source stepping when gmin stepping fails. With gmin stepping turned off, source stepping returned 53 nA on out1 at four equal 1 nA inputs, against 250 nA, a second operating point of the circuit (the zero-current state of E4).
+     - serious
+     - No change to the options, which keep gmin stepping. The model bench fails on any note of source stepping, a transient operating point or a failed one, so a wrong state cannot set a parameter.
+     - model at tt: no fallback in 49 operating points. Every sign-off run at every corner: the logs show gmin stepping only.
+   * - M4
+     - The model's tau (0.82 us at tt) is the small-signal lag at the settled point, while a 25 to 250 nA step settles in 17.9 us on the transistors.
+     - minor
+     - None. The agreement row is on share error, and the datasheet gives both figures.
+     - model and settle at tt.
+   * - M5
+     - The two configurations in sequence took 38 to 43 minutes against the 30 minutes aimed at, 13 of them in the drawn cells' checks after the whole circuit.
+     - moderate
+     - ``make check`` runs both configurations at once, each into its own log.
+     - The CI run of this revision (README, section 2).
