@@ -14,7 +14,7 @@ SEED    ?= 7
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist typ corners mc check test signoff gmid sweep-long \
-        layout lvs pex model datasheet clean
+        layout lvs pex merged model datasheet clean
 
 all: netlist
 
@@ -34,13 +34,13 @@ build/xschem/%.spice: xschem/%.sch
 # ==================================================================
 # Simulation
 # ==================================================================
-typ: netlist layout
+typ: netlist layout merged
 	signoff sim $(CONFIG) steps --corner tt
 
-corners: netlist layout model
+corners: netlist layout merged model
 	signoff run $(CONFIG) --only spec
 
-mc: netlist layout
+mc: netlist layout merged
 	signoff sim $(CONFIG) mc --corner tt --samples 30 --seed $(SEED)
 
 # The sign-off simulator reads the kit in HSPICE mode, whose binning
@@ -63,14 +63,16 @@ test:
 	tclsh tests/measure.test | tee build/measure.log
 	@awk '/Total/ {print "measure: " $$5 " passed, " $$9 " failed"}' build/measure.log
 	@grep -q 'Failed	0$$' build/measure.log
+	tclsh tests/merge.test | tee build/merge.log
+	@grep -q 'Failed	0$$' build/merge.log
 	python3 -m unittest tests/test_datasheet.py
 
-signoff: netlist layout model
+signoff: netlist layout merged model
 	signoff run $(CONFIG)
 
 # Both configurations run at once, each into its own log, because the
 # drawn cells' checks would otherwise wait for the whole circuit.
-check: netlist layout model test
+check: netlist layout merged model test
 	@rm -f build/verdicts build/*.verdict
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -104,6 +106,14 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 lvs pex: netlist layout
 	signoff extract signoff/core.toml $(LAYOUTS)
 
+# The whole-circuit benches simulate the drawn core with its fingers
+# merged, from the netlist that signoff extracts and matches.
+merged: build/extracted/core.merged.spice
+
+build/extracted/core.merged.spice: build/layout/core.mag layout/merge.tcl $(NETLISTS)
+	signoff extract signoff/core.toml core
+	tclsh layout/merge.tcl build/extracted/core.spice $@
+
 # ==================================================================
 # Model
 # ==================================================================
@@ -115,7 +125,7 @@ build/model/chunorm.osdi: model/chunorm.va
 
 # The long sweeps run the model bench at each corner in turn, which
 # takes about 15 minutes a corner, so they stay out of CI.
-sweep-long: netlist layout model
+sweep-long: netlist layout merged model
 	tclsh benches/sweep_long.tcl
 
 # ==================================================================
