@@ -101,14 +101,18 @@ def read_figures(path, strict):
     return figures
 
 
+# A command bench (the model) prints its figures into command.log
 def folder_figures(folder):
     run_log = os.path.join(folder, "run.log")
     post_log = os.path.join(folder, "post.log")
-    if not os.path.isfile(run_log) and not os.path.isfile(post_log):
-        raise DatasheetError(f"no run.log or post.log in {folder}")
+    command_log = os.path.join(folder, "command.log")
+    if not any(os.path.isfile(path) for path in (run_log, post_log, command_log)):
+        raise DatasheetError(f"no run.log, post.log or command.log in {folder}")
     figures = {}
     if os.path.isfile(run_log):
         figures.update(read_figures(run_log, strict=False))
+    if os.path.isfile(command_log):
+        figures.update(read_figures(command_log, strict=True))
     if os.path.isfile(post_log):
         figures.update(read_figures(post_log, strict=True))
     return figures
@@ -495,7 +499,9 @@ def reason_text(reason):
 
 def limit_text(spec):
     unit = spec.get("unit", "")
-    if "max" in spec:
+    if "max" in spec and "min" in spec:
+        text = f"{spec['min']:g} to {fmt_limit(spec['max'], unit)}"
+    elif "max" in spec:
         text = f"at most {fmt_limit(spec['max'], unit)}"
     elif "min" in spec:
         text = f"at least {fmt_limit(spec['min'], unit)}"
@@ -928,14 +934,14 @@ class Datasheet:
                   "Ioff (pA)", "alpha0", "alpha1", "n", "VR0 (V)", "tau (us)", "Gap (points)", "From"]
         rows = []
         if tt_figures:
-            rows.append(["tt"] + [fmt(tt_figures.get(name)) for name in MODEL_PARAMETERS]
+            rows.append(["tt"] + [fmt(tt_figures.get(name), 6 if name == "alpha0" else 3) for name in MODEL_PARAMETERS]
                         + [fmt(tt_figures.get("gap_pct")), "chunorm run"])
         if records is not None:
             for record in records:
                 if record["corner"] == "tt" and tt_figures:
                     continue
                 rows.append([record["corner"]]
-                            + [fmt_record(record[name], 4 if name == "itot_na" else 3)
+                            + [fmt_record(record[name], {"itot_na": 4, "alpha0": 6}.get(name, 3))
                                for name in MODEL_PARAMETERS]
                             + [fmt_record(record["gap_pct"]), f"records, {record['date']}"])
         if not tt_figures:

@@ -363,8 +363,8 @@ changes were checked case by case in the same way.
    * - M2
      - signoff/chunorm.toml simulates the extracted core without LVS. A drawing slip that takes one unit out of Mout2 (its drain on the VC strap) reads -6.4% on output 2 at equal inputs, and the model then fits delta2 = -6.4% without complaint. Only core.toml's LVS would see it.
      - serious
-     - Row share_offsets (systematic offset at every input 100 nA, at most 1%, every corner), and the slip is the planted fault tests/faults/output_unit_on_source.patch.
-     - offsets at tt: 0.00% clean, 6.38% with the patch (signoff sim of the patched copy). The fault entry of signoff/chunorm.toml.
+     - Row share_offsets (systematic offset at every input 100 nA, at most 1%, every corner) in both configurations, and the slip is the planted fault tests/faults/output_unit_on_source.patch of signoff/core.toml, which simulates Magic's netlist of the patched layout even where LVS refuses it.
+     - offsets at tt: 0.00% clean, 6.38% with the patch (signoff sim of the patched copy, where the model bench also read delta2 = -6.38%). The fault entry of signoff/core.toml.
    * - M3
      - ngspice falls back to source stepping when gmin stepping fails. With gmin stepping turned off, source stepping returned 53 nA on out1 at four equal 1 nA inputs, against 250 nA, a second operating point of the circuit (the zero-current state of E4).
      - serious
@@ -376,7 +376,12 @@ changes were checked case by case in the same way.
      - None. The agreement row is on share error, and the datasheet gives both figures.
      - model and settle at tt.
    * - M5
-     - The two configurations in sequence took 38 to 43 minutes against the 30 minutes aimed at, 13 of them in the drawn cells' checks after the whole circuit.
+     - The two configurations in sequence took 38 to 46 minutes against the 30 minutes aimed at, 13 of them in the drawn cells' checks after the whole circuit. Side by side they still took 34 minutes, because an operating point with Magic's per-finger netlist of the core takes about 15 s.
      - moderate
-     - ``make check`` runs both configurations at once, each into its own log.
+     - ``make check`` runs both configurations at once, and signoff/chunorm.toml simulates the drawn core with each device's fingers merged (failures, entry 23).
      - The CI run of this revision (README, section 2).
+   * - M6
+     - tt, inputs (100, 1, 1, 1) nA: the simulator's gmin of 1 pS on every transistor instance puts 20 to 24 pS on each translinear device of Magic's netlist, which reads a 1 nA output +2.49% against +2.77% with gmin at 1e-15 S.
+     - moderate
+     - The whole-circuit configuration simulates the merged netlist, one instance per device, which reads +2.83%. signoff/core.toml keeps Magic's netlist, so core_share_typ reads about 0.3 points low.
+     - share at tt, merged netlist: 2.86% against 2.52% with Magic's (failures, entry 23).

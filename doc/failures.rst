@@ -332,3 +332,27 @@ set a slope that was 50% too steep. The bench now fits the offset
 current and the exponent line over eight spreads and the settling
 point, all off the share grid, by least squares on the share error.
 The gap fell to 0.85 points on the schematic at tt.
+
+23. Run time, and the simulator's gmin on every finger
+======================================================
+
+With the model bench, the whole CI took 46 minutes with the two
+configurations in sequence and 34 minutes side by side, against the
+30 minutes aimed at. Every operating point of the whole circuit took
+about 15 s, because Magic writes each finger of the drawn core as its
+own transistor (379 of them), against 3.5 s with the schematic. The
+benches of signoff/chunorm.toml now run the same extraction with each
+device's fingers merged into one instance with nf fingers and summed
+junction areas (layout/merge.tcl), which signoff matches to the
+schematic before it simulates it. An operating point then takes about
+6 s.
+
+The merge moved share_typ at tt from 2.52% to 2.86%, all of it on the
+1 nA channels. ngspice adds its gmin of 1 pS across the junctions of
+every transistor instance, so Magic's netlist carried 20 to 24 pS per
+translinear device, which pulled a 1 nA channel down by about 3 pA.
+With gmin at 1e-15 S both netlists give the same output within 0.01%
+(+2.77% on a 1 nA channel beside 100 nA, against +2.49% per finger
+and +2.83% merged), so the merged netlist is the nearer one, and its
+figures are the ones reported. signoff/core.toml still simulates
+Magic's own netlist, where the per-finger gmin remains.

@@ -149,7 +149,7 @@ class Reading(unittest.TestCase):
 
     def test_no_logs(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(datasheet.DatasheetError, "no run.log or post.log"):
+            with self.assertRaisesRegex(datasheet.DatasheetError, "no run.log, post.log or command.log"):
                 datasheet.folder_figures(folder)
 
     def test_values_garbled(self):
