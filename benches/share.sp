@@ -11,11 +11,12 @@ xdut vdd vss vref iref in1 in2 in3 in4 out1 out2 out3 out4 rssi chunorm
 set num_threads=1
 
 * Every multiset of {1, 10, 100, 1000} nA, each turned so that every
-* channel takes every place, then the patterns that bend the loop most.
-compose level1 values 1e-9 1e-9 1e-9 1e-6 1e-9 1e-9 1e-8 1e-7 1e-9 1e-9 1e-8 1e-7 1e-9 1e-8 1e-7 1e-6 1e-9 1e-7 1e-6 1e-6 1e-8 1e-8 1e-8 1e-7 1e-8 1e-8 1e-7 1e-6 1e-8 1e-6 1e-7 1e-6 1e-7 1e-6 1e-6 1e-7 3.16e-8 1e-9 1e-9
-compose level2 values 1e-9 1e-9 1e-7 1e-9 1e-9 1e-8 1e-6 1e-9 1e-9 1e-6 1e-8 1e-9 1e-8 1e-7 1e-6 1e-9 1e-7 1e-7 1e-6 1e-9 1e-8 1e-8 1e-6 1e-8 1e-8 1e-6 1e-7 1e-8 1e-7 1e-6 1e-7 1e-7 1e-7 1e-6 1e-6 1e-9 1e-9 1e-7 1e-9
-compose level3 values 1e-9 1e-8 1e-9 1e-9 1e-8 1e-7 1e-9 1e-9 1e-7 1e-6 1e-9 1e-8 1e-8 1e-7 1e-9 1e-8 1e-7 1e-6 1e-9 1e-6 1e-8 1e-7 1e-8 1e-8 1e-7 1e-6 1e-8 1e-7 1e-6 1e-6 1e-7 1e-7 1e-6 1e-6 1e-6 1e-9 1e-9 1e-9 1e-9
-compose level4 values 1e-9 1e-9 1e-9 1e-9 1e-8 1e-9 1e-9 1e-7 1e-6 1e-9 1e-8 1e-8 1e-6 1e-9 1e-8 1e-6 1e-7 1e-9 1e-7 1e-6 1e-8 1e-8 1e-8 1e-7 1e-6 1e-8 1e-7 1e-7 1e-6 1e-8 1e-7 1e-7 1e-6 1e-7 1e-6 1e-9 1e-9 1e-9 3.16e-8
+* channel takes every place, then the patterns that bend the loop most,
+* and the worst that the model's long sweep found between grid points.
+compose level1 values 1e-9 1e-9 1e-9 1e-6 1e-9 1e-9 1e-8 1e-7 1e-9 1e-9 1e-8 1e-7 1e-9 1e-8 1e-7 1e-6 1e-9 1e-7 1e-6 1e-6 1e-8 1e-8 1e-8 1e-7 1e-8 1e-8 1e-7 1e-6 1e-8 1e-6 1e-7 1e-6 1e-7 1e-6 1e-6 1e-7 3.16e-8 1e-9 1e-9 5e-8 1e-9
+compose level2 values 1e-9 1e-9 1e-7 1e-9 1e-9 1e-8 1e-6 1e-9 1e-9 1e-6 1e-8 1e-9 1e-8 1e-7 1e-6 1e-9 1e-7 1e-7 1e-6 1e-9 1e-8 1e-8 1e-6 1e-8 1e-8 1e-6 1e-7 1e-8 1e-7 1e-6 1e-7 1e-7 1e-7 1e-6 1e-6 1e-9 1e-9 1e-7 1e-9 1e-9 1e-9
+compose level3 values 1e-9 1e-8 1e-9 1e-9 1e-8 1e-7 1e-9 1e-9 1e-7 1e-6 1e-9 1e-8 1e-8 1e-7 1e-9 1e-8 1e-7 1e-6 1e-9 1e-6 1e-8 1e-7 1e-8 1e-8 1e-7 1e-6 1e-8 1e-7 1e-6 1e-6 1e-7 1e-7 1e-6 1e-6 1e-6 1e-9 1e-9 1e-9 1e-9 1e-9 5e-8
+compose level4 values 1e-9 1e-9 1e-9 1e-9 1e-8 1e-9 1e-9 1e-7 1e-6 1e-9 1e-8 1e-8 1e-6 1e-9 1e-8 1e-6 1e-7 1e-9 1e-7 1e-6 1e-8 1e-8 1e-8 1e-7 1e-6 1e-8 1e-7 1e-7 1e-6 1e-8 1e-7 1e-7 1e-6 1e-7 1e-6 1e-9 1e-9 1e-9 3.16e-8 1e-9 1e-9
 
 echo "* in1 in2 in3 in4 out1 out2 out3 out4" > share.dat
 let window = 1

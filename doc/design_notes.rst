@@ -172,6 +172,15 @@ The core is over its 0.12 mm2 budget. The 198 fingers of 750 um fill
 0.08 Ohm (Min, bus fed at its centre), about 2e-4% of share at 1 uA
 (metal 1 and 2 at 0.125 Ohm per square, via 4.5 Ohm).
 
+The whole-circuit configuration simulates the core from Magic's
+netlist with each device's fingers merged into one instance with nf
+fingers and summed junction areas (``make merged``, layout/merge.tcl),
+18 instances in place of 379, which signoff matches to the schematic.
+This runs about 2.5 times as fast, and it carries the simulator's gmin
+once per device, not once per finger, which moved share_typ from
+2.52% to 2.86% (failures, entry 23). The drawn core's own
+configuration simulates Magic's netlist as it is.
+
 6. Crossings of the ranges
 ==========================
 
@@ -210,8 +219,8 @@ circuit by the share bench.
 =====================
 
 The figures below come from the sign-off run (``signoff run
-signoff/chunorm.toml``), with the core and the Itot source extracted
-and the other blocks as schematics.
+signoff/chunorm.toml``), with the core (fingers merged) and the Itot
+source extracted and the other blocks as schematics.
 
 ================================  ===========  ===========  ===========
 Figure                            tt           ss_cold      ff_hot
@@ -219,9 +228,9 @@ Figure                            tt           ss_cold      ff_hot
 Settling, 25 to 250 nA            17.9 us      15.8 us      21.5 us
 Falling outputs alone             17.9 us      15.8 us      21.5 us
 Step back, 250 to 25 nA           54.5 us      48.1 us      66.2 us
-Start-up                          3.79 ms      0.84 ms      4.71 ms
+Start-up                          3.86 ms      2.73 ms      4.72 ms
 Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
-Recovery in the steps bench       7.48 ms      7.60 ms      9.37 ms
+Recovery in the steps bench       7.51 ms      7.63 ms      9.42 ms
 ================================  ===========  ===========  ===========
 
 The falling outputs set the settling time at every corner. Their
@@ -245,8 +254,9 @@ RSSI buffer                  5.0 uW
 Total                        52.4 uW
 ===========================  ========
 
-The mismatch run (``make mc SEED=7``, 30 samples, extracted core) gives
-a share sigma of 0.85 to 1.56% over the four outputs.
+The mismatch run (``make mc SEED=7``, 30 samples, extracted core with
+its fingers merged) gives a share sigma of 1.17 to 1.50% over the four
+outputs.
 
 8. Behavioural model
 ====================
@@ -282,13 +292,16 @@ eight spreads from 1.5 nA to 1 uA     Ioff, alpha0, alpha1 (least squares)
 all ten                               n, VR0 (RSSI against ln(sum I))
 ====================================  ==========================================
 
-The compiled model then runs the 39 patterns of the share bench, and
+The compiled model then runs the 41 patterns of the share bench, and
 the transistors run them too. model.gap_pct is the worst difference in
 share error between the two, in points. The first cut took alpha from
 two spreads only and missed the row (failures, entry 22).
 
-The figures below come from ``signoff sim signoff/chunorm.toml model
---corner tt`` with the core and the Itot source extracted.
+The figures below come from the model bench of the sign-off run
+(``signoff run signoff/chunorm.toml``) at tt, with the core (fingers
+merged) and the Itot source extracted and the other blocks as
+schematics. doc/datasheet.rst gives the other corners from the long
+sweep's records.
 
 ==========================  ==============
 Figure                      tt
@@ -296,15 +309,20 @@ Figure                      tt
 Itot                        1001.1 nA
 delta_1 to delta_4          0.00%
 Ioff                        0 pA
-alpha0                      1.0002
-alpha1                      0.00245
+alpha0                      1.00023
+alpha1                      0.00274
 n                           1.472
 VR0                         1.1677 V
 tau                         0.82 us
-Transistor share error      2.52%
-Model share error           2.69%
-Gap (model_agreement)       0.89 points
+Transistor share error      2.86%
+Model share error           2.98%
+Gap (model_agreement)       0.81 points
 ==========================  ==============
+
+With one unit of Mout2 strapped out (the planted fault of
+signoff/core.toml), the same bench read delta_2 = -6.38% and the
+other offsets +2.13%, a transistor share error of 11.7%, and a gap of
+0.89 points (``signoff sim`` of the patched copy, Magic's netlist).
 
 The offsets read zero because the drawn core is common centroid and the
 corners carry no mismatch. The tau of 0.82 us is the small-signal lag
@@ -313,6 +331,6 @@ loop slews and the falling outputs discharge their drain nodes, so the
 model does not reproduce the settling row.
 
 The RSSI slope measured on the transistors at tt (rssi bench at 0, 27
-and 70 C) is -79.4, -87.1 and -99.4 mV per decade. It is proportional
+and 70 C, sign-off run) is -79.4, -87.1 and -99.3 mV per decade. It is proportional
 to absolute temperature within 0.3%, which gives a drift of
 -0.29 mV per decade per kelvin at an n of 1.46.

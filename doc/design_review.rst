@@ -118,7 +118,7 @@ specification.
      - The model's constant share offsets cannot follow the pattern-dependent error.
      - serious
      - The model's pair law carries an offset current and an exponent that moves with ln(sum), fitted on nine operating points off the share grid (section 8, M1).
-     - row model_agreement, model.gap_pct <= 1.5 points at tt over all 39 share patterns: see section 8.
+     - row model_agreement, model.gap_pct <= 1.5 points at tt over all 41 share patterns: see section 8.
 
 3. Changes made while designing
 ===============================
@@ -359,7 +359,7 @@ changes were checked case by case in the same way.
      - tt, schematic: with alpha taken from two spreads, the model reads -3.57% on the 1 nA channel of (1 uA, 1 nA, 1 uA, 1 uA) against -1.37% on the transistors, a gap of 2.20 points (found while designing).
      - serious
      - The offset current and the exponent line are fitted by least squares over nine operating points off the share grid (failures, entry 22).
-     - model_agreement at tt, extracted core: 0.89 points over the 39 share patterns.
+     - model_agreement at tt, extracted core: 0.81 points over the share patterns (sign-off run).
    * - M2
      - signoff/chunorm.toml simulates the extracted core without LVS. A drawing slip that takes one unit out of Mout2 (its drain on the VC strap) reads -6.4% on output 2 at equal inputs, and the model then fits delta2 = -6.4% without complaint. Only core.toml's LVS would see it.
      - serious
@@ -369,7 +369,7 @@ changes were checked case by case in the same way.
      - ngspice falls back to source stepping when gmin stepping fails. With gmin stepping turned off, source stepping returned 53 nA on out1 at four equal 1 nA inputs, against 250 nA, a second operating point of the circuit (the zero-current state of E4).
      - serious
      - No change to the options, which keep gmin stepping. The model bench fails on any note of source stepping, a transient operating point or a failed one, so a wrong state cannot set a parameter.
-     - model at tt: no fallback in 49 operating points. Every sign-off run at every corner: the logs show gmin stepping only.
+     - The last sign-off run, every bench at every corner of both configurations: no source stepping and no transient operating point in any log.
    * - M4
      - The model's tau (0.82 us at tt) is the small-signal lag at the settled point, while a 25 to 250 nA step settles in 17.9 us on the transistors.
      - minor
@@ -385,3 +385,8 @@ changes were checked case by case in the same way.
      - moderate
      - The whole-circuit configuration simulates the merged netlist, one instance per device, which reads +2.83%. signoff/core.toml keeps Magic's netlist, so core_share_typ reads about 0.3 points low.
      - share at tt, merged netlist: 2.86% against 2.52% with Magic's (failures, entry 23).
+   * - M7
+     - tt: the model's long sweep over 50 000 patterns finds its worst share error, 3.03%, at (1, 1, 39.8, 1) nA, between the grid points of the share bench, whose worst was 2.86%. On the transistors the 1 nA outputs read 2.93% at (1, 1, 39.8, 1) nA and 2.96% at (1, 1, 50, 1) nA, against the 3% of share_typ.
+     - serious
+     - The share bench gains (50, 1, 1, 1) and (1, 1, 50, 1) nA, so share_typ, share_corners, core_share_typ and the model's agreement hold the worst case found. No change to the circuit: it meets the limit there.
+     - share at tt with the two patterns (sign-off run, README); ngspice run of the share deck at (1, 1, x, 1) nA for x from 25 to 63 nA: 2.76 to 2.96%.

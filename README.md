@@ -40,30 +40,32 @@ The table below holds every row of the specification from the sign-off
 run `signoff run signoff/chunorm.toml` (the run that CI makes) at the
 three corners of the lock: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 0 C) and ff_hot (ff, 1.98 V, 70 C). The core and the Itot source are
-drawn, and every figure comes from their extracted layout with the
-other blocks as schematics. There is no model yet.
+drawn, and every transistor figure comes from their extracted layout
+(the core's fingers merged per device) with the other blocks as
+schematics. model_agreement comes from the model bench, which runs the
+Verilog-A model against the transistors. doc/datasheet.rst gives the
+same run in full.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| share_typ | 3% at tt | 2.52% | | | met |
-| share_corners | 5% | 2.52% | 3.44% | 1.77% | met |
-| mismatch_out1 to 4 | sigma 3% | 0.85 to 1.56% | | | met |
-| function_typ | 3% at tt | 2.54% | | | met |
-| function_corners | 5% | 2.54% | 3.44% | 1.74% | met |
-| rssi_linearity | 1 dB | 0.14 dB | 0.18 dB | 0.09 dB | met |
+| share_typ | 3% at tt | 2.86% | | | met |
+| share_corners | 5% | 2.86% | 3.81% | 2.00% | met |
+| mismatch_out1 to 4 | sigma 3% | 1.17 to 1.50% | | | met |
+| function_typ | 3% at tt | 2.90% | | | met |
+| function_corners | 5% | 2.90% | 3.82% | 2.01% | met |
+| rssi_linearity | 1 dB | 0.14 dB | 0.19 dB | 0.10 dB | met |
 | settling | 10 us | 17.9 us | 15.8 us | 21.5 us | missed |
 | pm_buffer | 55 deg | 72.1 | 77.1 | 67.6 | met |
 | pm_conveyor | 45 deg | 56.7 | 56.7 | 54.5 | met |
 | pm_rail | 45 deg | 61.8 | 66.7 | 56.0 | met |
-| startup | 5 ms | 3.79 ms | 0.84 ms | 4.71 ms | met |
+| startup | 5 ms | 3.86 ms | 2.73 ms | 4.72 ms | met |
 | power | 65 uW at tt | 52.4 uW | | | met |
-| model_agreement | 1.5 points | | | | not built |
-| share_300pA_hot (stretch, 70 C) | 5% | 8.7% | 8.2% | 9.5% | missed |
-| rssi_wide (stretch) | 1 dB | 0.16 dB | 0.21 dB | 0.10 dB | met |
+| model_agreement | 1.5 points at tt | 0.81 | | | met (model) |
+| share_300pA_hot (stretch, 70 C) | 5% | 5.9% | 5.3% | 6.6% | missed |
+| rssi_wide (stretch) | 1 dB | 0.18 dB | 0.24 dB | 0.12 dB | met |
 
-The configuration adds rows of its own for cases found in review. The
-pm_regulator figures come from `signoff sim` runs of the regulator loop
-bench at each corner, after it gained the input-side regulator.
+The configuration adds rows of its own for cases found in review and
+for the datasheet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -72,21 +74,27 @@ bench at each corner, after it gained the input-side regulator.
 | d_window (input cascode margin) | 0.1 V | 0.42 V | 0.19 V | 0.64 V | met |
 | pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 58.1 | 62.0 | 55.0 | met |
 | drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.30 mV | 8.9 mV | missed at ff_hot |
-| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.26%, 1.65% | | met |
+| share_offsets (systematic offset, inputs 100 nA) | 1% | 0.00% | 0.00% | 0.00% | met |
+| rssi_slope, rssi_slope_temps (tt at 0, 27, 70 C) | -120 to -60 mV | -79.4, -87.1, -99.3 | | | met |
+| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.63%, 2.03% | | met |
 
 The drawn core's own configuration, `signoff run signoff/core.toml`,
-holds core_share_typ on the extracted core and Itot source at tt
-(2.52% against 3%), with DRC clean, LVS matched and both planted
-faults caught. The drawn core takes 0.146 mm2 and the Itot source
-0.0035 mm2.
+holds core_share_typ on Magic's netlist of the core and Itot source
+at tt (2.52% against 3%) and share_offsets at every corner (0.00%),
+with DRC clean, LVS matched and all three planted faults caught. The
+drawn core takes 0.146 mm2 and the Itot source 0.0035 mm2, for
+0.066 mm2 of translinear gate.
 
-The RSSI slope is -87.1 mV per decade at tt, -79.0 at ss_cold and
--99.9 at ff_hot (rssi bench). Power at tt splits into 15.9 uW of bias,
-31.1 uW of conveyors, 0.4 uW of mirrors with their regulators and
-5.0 uW of buffer (power bench). Settling is set by the falling outputs
-at every corner, and the step back from 250 to 25 nA takes 48 to
-66 us (settle bench). doc/failures.rst, entries 16, 18 and 20, gives
-the causes and the attempts.
+The RSSI slope is -87.1 mV per decade at tt and drifts by -0.29 mV per
+decade per kelvin, proportional to absolute temperature. Power at tt
+splits into 15.9 uW of bias, 31.1 uW of conveyors, 0.4 uW of mirrors
+with their regulators and 5.0 uW of buffer. Settling is set by the
+falling outputs at every corner, and the step back from 250 to 25 nA
+takes 48 to 66 us. doc/failures.rst, entries 16, 18 and 20, gives the
+causes and the attempts.
+
+The model's long sweep (`make sweep-long`, outside CI) is recorded in
+doc/records and in the datasheet, section 8.
 
 ## 2. Getting started
 
@@ -96,20 +104,27 @@ Two commands set up and check a fresh machine, from the project's root:
     bash .ci/run    # installs what is missing, then make check
 
 `make check` netlists every schematic, draws the core and the Itot
-source, runs the measurement tests, then `signoff run` on
-signoff/chunorm.toml and signoff/core.toml, and prints signoff/pending
-and both verdicts. A whole run took 38 to 43 minutes on 8 cores (26 for the
-whole circuit and 13 for the drawn cells), over the 30 minutes aimed
-at.
+source, extracts the core and merges its fingers, compiles the model,
+runs the tests, then `signoff run` on signoff/chunorm.toml and
+signoff/core.toml side by side, and prints both logs, signoff/pending
+and both verdicts. The last whole run took 24 minutes on 8 cores.
+
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
-both drawn cells). `make model`, `datasheet` and `sweep-long` are not
-built yet and fail with that message.
+both drawn cells), `make merged` (the core's netlist with its fingers
+merged), `make model` (the Verilog-A model, compiled by OpenVAF into
+build/model), `make sweep-long` (the model's long sweeps at every
+corner, 7 to 10 minutes a corner on an idle machine, written to
+doc/records) and `make datasheet`
+(doc/datasheet.rst and its plots from the last sign-off runs in
+build/signoff and the records).
 
 ## 3. Tools
 
 The project needs the SKY130 kit (sky130A) under $PDK_ROOT, xschem,
-ngspice 45, Magic, Netgen, KLayout, tclsh with tcltest, GNU make and the
+ngspice 45, Magic, Netgen, KLayout, OpenVAF, tclsh with tcltest, GNU
+make, Python 3.11 with NumPy and matplotlib (the datasheet and its
+tests; `.ci/run` installs matplotlib where it is missing) and the
 sign-off command `signoff`. `signoff` is the project's sign-off: it
 judges every row on the transistor benches at the locked corners, and
 for the drawn cells it adds DRC, LVS and extraction. Its last line is
@@ -122,17 +137,17 @@ that everything that failed stands in signoff/pending.
 |---|---|
 | xschem | leaf cells: conveyor, core, itot, rail, biasgen, mirror, buffer |
 | netlist | bias.spice and chunorm.spice, the netlists above the leaves |
-| layout | Magic Tcl scripts of the core and the Itot source, and the script of the core's picture |
-| benches | one ngspice deck per sign-off bench, the fixture, gmid.sp |
+| layout | Magic Tcl scripts of the core and the Itot source, the finger merge, and the script of the core's picture |
+| model | the Verilog-A model |
+| benches | one ngspice deck per sign-off bench, the model bench, the long sweep, the fixture, gmid.sp |
 | benches/blocks | block testbenches used while designing |
 | benches/post | Tcl measurements on the benches' data files |
 | signoff | configurations, locked limits and the pending list |
-| tests | measurement tests, test cases and planted faults |
-| doc | design notes, design review, design failures and the picture of the drawn core |
+| tests | measurement, merge and datasheet tests, test cases and planted faults |
+| doc | datasheet and its generator, plots, long-sweep records, design notes, design review and design failures |
 
 ## 5. Open items
 
-signoff/pending lists every row that is not met and every part that is
-not built, each with its reason. At this state they are settling and drain_levels (rows measured and
-missed), model_agreement (row not built), and the Verilog-A model, the
-datasheet, the long sweep and the model's planted fault (parts).
+signoff/pending lists every row that is not met, each with its reason
+and best figure. At this state they are settling and drain_levels, both
+measured and missed. share_300pA_hot, a stretch row, is missed too.
