@@ -408,14 +408,16 @@ class Run:
         extracted, schematic = set(), set()
         cells = os.path.join(folder, "cells.spice")
         if os.path.isfile(cells):
-            comment = None
+            # signoff heads each cell with comments, one of which says
+            # how it was extracted ("extracted by Magic", "by the project")
+            comments = []
             for line in read_text(cells, "cell netlist").splitlines():
                 if line.startswith("*"):
-                    comment = line[1:].strip()
-                elif line.lower().startswith(".subckt") and comment:
+                    comments.append(line[1:].strip())
+                elif line.lower().startswith(".subckt") and comments:
                     cell = line.split()[1]
-                    (extracted if "extracted" in comment else schematic).add(cell)
-                    comment = None
+                    (extracted if any("extracted" in text for text in comments) else schematic).add(cell)
+                    comments = []
         deck = os.path.join(folder, "run.sp")
         if os.path.isfile(deck):
             for line in read_text(deck, "deck").splitlines():

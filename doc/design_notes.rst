@@ -178,7 +178,8 @@ fingers and summed junction areas (``make merged``, layout/merge.tcl),
 18 instances in place of 379, which signoff matches to the schematic.
 This runs about 2.5 times as fast, and it carries the simulator's gmin
 once per device, not once per finger, which moved share_typ from
-2.52% to 2.86% (failures, entry 23). The drawn core's own
+2.52% to 2.86% on the 39 patterns of the share bench at that time
+(failures, entry 23). The drawn core's own
 configuration simulates Magic's netlist as it is.
 
 6. Crossings of the ranges
@@ -314,8 +315,8 @@ alpha1                      0.00274
 n                           1.472
 VR0                         1.1677 V
 tau                         0.82 us
-Transistor share error      2.86%
-Model share error           2.98%
+Transistor share error      2.96%
+Model share error           3.04%
 Gap (model_agreement)       0.81 points
 ==========================  ==============
 

@@ -389,4 +389,4 @@ changes were checked case by case in the same way.
      - tt: the model's long sweep over 50 000 patterns finds its worst share error, 3.03%, at (1, 1, 39.8, 1) nA, between the grid points of the share bench, whose worst was 2.86%. On the transistors the 1 nA outputs read 2.93% at (1, 1, 39.8, 1) nA and 2.96% at (1, 1, 50, 1) nA, against the 3% of share_typ.
      - serious
      - The share bench gains (50, 1, 1, 1) and (1, 1, 50, 1) nA, so share_typ, share_corners, core_share_typ and the model's agreement hold the worst case found. No change to the circuit: it meets the limit there.
-     - share at tt with the two patterns (sign-off run, README); ngspice run of the share deck at (1, 1, x, 1) nA for x from 25 to 63 nA: 2.76 to 2.96%.
+     - share_typ at tt with the two patterns: 2.96% (sign-off run); core_share_typ 2.61%; ngspice run of the share deck at (1, 1, x, 1) nA for x from 25 to 63 nA: 2.76 to 2.96%.

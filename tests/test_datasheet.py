@@ -207,6 +207,11 @@ class Generate(unittest.TestCase):
         self.assertNotIn("doc/failures.rst", text)
         self.assertRegex(text, r"Total\s+0\.00600")
 
+    def test_project_extraction(self):
+        code, text, _ = self.generate(RUN, RECORDS)
+        self.assertEqual(code, 0)
+        self.assertIn("power bench, extracted core, schematic blocks", text)
+
     def test_without_records(self):
         code, text, _ = self.generate(RUN, os.path.join(CASES, "none"))
         self.assertEqual(code, 0)

@@ -48,8 +48,8 @@ same run in full.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| share_typ | 3% at tt | 2.86% | | | met |
-| share_corners | 5% | 2.86% | 3.81% | 2.00% | met |
+| share_typ | 3% at tt | 2.96% | | | met |
+| share_corners | 5% | 2.96% | 3.94% | 2.05% | met |
 | mismatch_out1 to 4 | sigma 3% | 1.17 to 1.50% | | | met |
 | function_typ | 3% at tt | 2.90% | | | met |
 | function_corners | 5% | 2.90% | 3.82% | 2.01% | met |
@@ -64,6 +64,10 @@ same run in full.
 | share_300pA_hot (stretch, 70 C) | 5% | 5.9% | 5.3% | 6.6% | missed |
 | rssi_wide (stretch) | 1 dB | 0.18 dB | 0.24 dB | 0.12 dB | met |
 
+share_typ holds with 0.04 points to spare. Its worst case, (1, 1, 50,
+1) nA, lies between the grid points of the share bench and was found
+by the model's long sweep, so the bench now holds it.
+
 The configuration adds rows of its own for cases found in review and
 for the datasheet.
 
@@ -76,11 +80,11 @@ for the datasheet.
 | drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.30 mV | 8.9 mV | missed at ff_hot |
 | share_offsets (systematic offset, inputs 100 nA) | 1% | 0.00% | 0.00% | 0.00% | met |
 | rssi_slope, rssi_slope_temps (tt at 0, 27, 70 C) | -120 to -60 mV | -79.4, -87.1, -99.3 | | | met |
-| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.63%, 2.03% | | met |
+| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.72%, 2.09% | | met |
 
 The drawn core's own configuration, `signoff run signoff/core.toml`,
 holds core_share_typ on Magic's netlist of the core and Itot source
-at tt (2.52% against 3%) and share_offsets at every corner (0.00%),
+at tt (2.61% against 3%) and share_offsets at every corner (0.00%),
 with DRC clean, LVS matched and all three planted faults caught. The
 drawn core takes 0.146 mm2 and the Itot source 0.0035 mm2, for
 0.066 mm2 of translinear gate.
@@ -107,7 +111,7 @@ Two commands set up and check a fresh machine, from the project's root:
 source, extracts the core and merges its fingers, compiles the model,
 runs the tests, then `signoff run` on signoff/chunorm.toml and
 signoff/core.toml side by side, and prints both logs, signoff/pending
-and both verdicts. The last whole run took 24 minutes on 8 cores.
+and both verdicts. The last whole run took 21 minutes on 8 cores.
 
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
