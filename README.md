@@ -97,8 +97,11 @@ falling outputs at every corner, and the step back from 250 to 25 nA
 takes 48 to 66 us. doc/failures.rst, entries 16, 18 and 20, gives the
 causes and the attempts.
 
-The model's long sweep (`make sweep-long`, outside CI) is recorded in
-doc/records and in the datasheet, section 8.
+The model's long sweep (`make sweep-long`, outside CI, 50 000
+fixed-seed patterns a corner) is recorded in doc/records and in the
+datasheet, section 8. The model's worst share error there is 3.03% at
+tt, a miss against 3% that is recorded as such, 4.03% at ss_cold and
+2.17% at ff_hot.
 
 ## 2. Getting started
 
