@@ -3,6 +3,7 @@
 # sweep_long.tcl  dense share and RSSI sweeps of the model
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] post measure.tcl]
+source [file join [file dirname [info script]] sweep.tcl]
 
 set root    [pwd]
 set config  signoff/chunorm.toml
@@ -44,27 +45,11 @@ proc rssi_levels {} {
 # Model deck
 # ==================================================================
 proc chunk_loop {patterns} {
-    set text ""
-    foreach channel {0 1 2 3} {
-        append text "compose level[expr {$channel + 1}] values [lmap pattern $patterns {lindex $pattern $channel}]\n"
+    set levels [dict create]
+    foreach channel {1 2 3 4} {
+        dict set levels $channel [lmap pattern $patterns {lindex $pattern [expr {$channel - 1}]}]
     }
-    append text {let k = 0
-while k < length(level1)
-  alter idet1 dc = level1[k]
-  alter idet2 dc = level2[k]
-  alter idet3 dc = level3[k]
-  alter idet4 dc = level4[k]
-  op
-  let now1 = level1[k]
-  let now2 = level2[k]
-  let now3 = level3[k]
-  let now4 = level4[k]
-  echo "point $&now1 $&now2 $&now3 $&now4 $&i(vout1) $&i(vout2) $&i(vout3) $&i(vout4)" >> share.dat
-  destroy
-  let k = k + 1
-end
-}
-    return $text
+    return [sweep $levels point share.dat]
 }
 
 proc model_deck {path card patterns levels} {

@@ -1021,6 +1021,14 @@ class Datasheet:
         pyplot.close(figure_handle)
         self.plot_files[name] = os.path.relpath(path, self.output)
 
+    # labels, grid and legend of a one-axis plot, then the file
+    def finish(self, figure_handle, axes, name, xlabel, ylabel, which="major"):
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.grid(True, which=which, alpha=0.3)
+        axes.legend()
+        self.save(figure_handle, name)
+
     def make_plots(self):
         self.plot_share()
         self.plot_rssi()
@@ -1044,11 +1052,7 @@ class Datasheet:
             axes.axhline(level, color="red", linewidth=0.8, linestyle="--")
         for level in (-3, 3):
             axes.axhline(level, color="gray", linewidth=0.8, linestyle=":")
-        axes.set_xlabel("Share pattern")
-        axes.set_ylabel("Worst share error (%)")
-        axes.grid(True, alpha=0.3)
-        axes.legend()
-        self.save(handle, "share")
+        self.finish(handle, axes, "share", "Share pattern", "Worst share error (%)")
 
     def plot_rssi(self):
         handle, axes = pyplot.subplots(figsize=PLOT_SIZE)
@@ -1070,11 +1074,7 @@ class Datasheet:
         if not drawn:
             pyplot.close(handle)
             return
-        axes.set_xlabel("Total input (A)")
-        axes.set_ylabel("RSSI (V)")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend()
-        self.save(handle, "rssi")
+        self.finish(handle, axes, "rssi", "Total input (A)", "RSSI (V)", which="both")
 
     def plot_settle(self):
         if not self.chunorm.has_bench("settle", "tt"):
@@ -1084,11 +1084,7 @@ class Datasheet:
         handle, axes = pyplot.subplots(figsize=PLOT_SIZE)
         for index, wave in enumerate(waves, 1):
             axes.plot(times * 1e6, wave * 1e9, label=f"OUT{index}")
-        axes.set_xlabel("Time (us)")
-        axes.set_ylabel("Output current (nA)")
-        axes.grid(True, alpha=0.3)
-        axes.legend()
-        self.save(handle, "settle")
+        self.finish(handle, axes, "settle", "Time (us)", "Output current (nA)")
 
     def plot_loops(self):
         cases = []

@@ -16,9 +16,20 @@ sys.path.insert(0, os.path.join(HERE, "..", "doc"))
 import datasheet  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
-RUN = os.path.join(CASES, "datasheet", "run")
+SOURCE_RUN = os.path.join(CASES, "datasheet", "run")
 RECORDS = os.path.join(CASES, "datasheet", "records")
 GARBLED = os.path.join(CASES, "datasheet", "garbled")
+
+
+# The case run keeps its bench logs as *.figures, and each test run
+# gets a copy with the names that signoff writes
+TEMPORARY = tempfile.TemporaryDirectory()
+RUN = os.path.join(TEMPORARY.name, "run")
+shutil.copytree(SOURCE_RUN, RUN)
+for folder, _, names in os.walk(RUN):
+    for name in names:
+        if name.endswith(".figures"):
+            os.rename(os.path.join(folder, name), os.path.join(folder, name[:-len(".figures")] + ".log"))
 
 
 def ideal_row(inputs, scale=(1, 1, 1, 1)):
@@ -132,11 +143,11 @@ class LoopMargins(unittest.TestCase):
 class Reading(unittest.TestCase):
     def test_post_log_garbled(self):
         with self.assertRaisesRegex(datasheet.DatasheetError, "not a figure line"):
-            datasheet.read_figures(os.path.join(GARBLED, "post.log"), strict=True)
+            datasheet.read_figures(os.path.join(GARBLED, "post.figures"), strict=True)
 
     def test_not_a_number(self):
         with self.assertRaisesRegex(datasheet.DatasheetError, "not a finite number"):
-            datasheet.read_figures(os.path.join(GARBLED, "nan.log"), strict=True)
+            datasheet.read_figures(os.path.join(GARBLED, "nan.figures"), strict=True)
 
     def test_run_log_noise(self):
         with tempfile.TemporaryDirectory() as folder:

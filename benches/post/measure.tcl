@@ -156,25 +156,16 @@ proc measure::rssi_line {rows low high} {
         lappend xs [expr {20.0 * log10($total)}]
         lappend ys $volts
     }
-    set count [llength $xs]
-    if {$count < 3} {
+    if {[llength $xs] < 3} {
         error "fewer than three RSSI points between $low and $high"
     }
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    lassign [measure::fit_line $xs $ys] slope intercept
     if {$slope == 0} {
         error "RSSI does not move with the input"
     }
     set worst 0.0
     foreach x $xs y $ys {
-        set fit [expr {$mean_y + $slope * ($x - $mean_x)}]
+        set fit [expr {$intercept + $slope * $x}]
         set departure [expr {abs(($y - $fit) / $slope)}]
         if {$departure > $worst} {
             set worst $departure
