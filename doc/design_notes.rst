@@ -332,6 +332,7 @@ loop slews and the falling outputs discharge their drain nodes, so the
 model does not reproduce the settling row.
 
 The RSSI slope measured on the transistors at tt (rssi bench at 0, 27
-and 70 C, sign-off run) is -79.4, -87.1 and -99.3 mV per decade. It is proportional
+and 70 C, sign-off run, extracted core and schematic blocks) is -79.4,
+-87.1 and -99.3 mV per decade. It is proportional
 to absolute temperature within 0.3%, which gives a drift of
 -0.29 mV per decade per kelvin at an n of 1.46.

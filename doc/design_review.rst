@@ -381,7 +381,7 @@ changes were checked case by case in the same way.
      - ``make check`` runs both configurations at once, and signoff/chunorm.toml simulates the drawn core with each device's fingers merged (failures, entry 23).
      - The CI run of this revision (README, section 2).
    * - M6
-     - tt, inputs (100, 1, 1, 1) nA: the simulator's gmin of 1 pS on every transistor instance puts 20 to 24 pS on each translinear device of Magic's netlist, which reads a 1 nA output +2.49% against +2.77% with gmin at 1e-15 S.
+     - tt, inputs (100, 1, 1, 1) nA: the simulator's gmin of 1 pS on every transistor instance puts 20 to 24 pS on each translinear device of Magic's netlist, which reads a 1 nA output +2.49% against +2.77% with gmin at 1e-15 S (plain ngspice runs of the share deck at tt, extracted core, schematic blocks).
      - moderate
      - The whole-circuit configuration simulates the merged netlist, one instance per device, which reads +2.83%. signoff/core.toml keeps Magic's netlist, so core_share_typ reads about 0.3 points low.
      - share at tt, merged netlist: 2.86% against 2.52% with Magic's (failures, entry 23).

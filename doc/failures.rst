@@ -353,6 +353,8 @@ every transistor instance, so Magic's netlist carried 20 to 24 pS per
 translinear device, which pulled a 1 nA channel down by about 3 pA.
 With gmin at 1e-15 S both netlists give the same output within 0.01%
 (+2.77% on a 1 nA channel beside 100 nA, against +2.49% per finger
-and +2.83% merged), so the merged netlist is the nearer one, and its
+and +2.83% merged, plain ngspice runs of the share deck at tt with the
+extracted core and schematic blocks), so the merged netlist is the
+nearer one, and its
 figures are the ones reported. signoff/core.toml still simulates
 Magic's own netlist, where the per-finger gmin remains.
