@@ -48,11 +48,17 @@ xconveyor4 VDDC VSS VREF VD0 INS4 INF4 D4 GD4 NB4 PB4 VRS XI4 RI4 XR
 xcore VRS VC G1 G2 G3 G4 D1 D2 D3 D4 Y1 Y2 Y3 Y4 CI1 CI2 CI3 CI4 CO1 CO2 CO3 CO4
 + XI1 XI2 XI3 XI4 XO1 XO2 XO3 XO4 VSS core
 
+* core output currents, read by the benches
+vcore1 Y1 YM1 0
+vcore2 Y2 YM2 0
+vcore3 Y3 YM3 0
+vcore4 Y4 YM4 0
+
 * output mirrors with their output drain regulators
-xmirror1 Y1 OUT1 VBN VSS VDDM VC XO1 RO1 G1 mirror
-xmirror2 Y2 OUT2 VBN VSS VDDM VC XO2 RO2 G2 mirror
-xmirror3 Y3 OUT3 VBN VSS VDDM VC XO3 RO3 G3 mirror
-xmirror4 Y4 OUT4 VBN VSS VDDM VC XO4 RO4 G4 mirror
+xmirror1 YM1 OUT1 VBN VSS VDDM VC XO1 RO1 G1 mirror
+xmirror2 YM2 OUT2 VBN VSS VDDM VC XO2 RO2 G2 mirror
+xmirror3 YM3 OUT3 VBN VSS VDDM VC XO3 RO3 G3 mirror
+xmirror4 YM4 OUT4 VBN VSS VDDM VC XO4 RO4 G4 mirror
 
 * RSSI buffer
 xbuffer VDDA VSS VC RSSIN RSSI NBB buffer

@@ -191,13 +191,75 @@ test settle-figure {rising, falling and step-down figures from a bench folder} -
     close $handle
 } -body {
     set output [exec tclsh $figures settle $folder]
-    foreach name {t_us t_fall_us t_down_us} {
+    foreach name {t_us t_fall_us t_step_us t_down_us} {
         regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
     }
     list [near $figure(t_us) [expr {4.0 * log(10.0)}] 2e-2] \
          [near $figure(t_fall_us) [expr {2.0 * log(20.0)}] 2e-2] \
+         [near $figure(t_step_us) [expr {4.0 * log(10.0)}] 2e-2] \
          [near $figure(t_down_us) [expr {1.5 * log(10.0)}] 2e-2]
+} -result {1 1 1 1}
+
+test settle-core-figure {outputs, core currents and the gate-line kick} -setup {
+    set folder [makeDirectory settle_core_case]
+    set outputs [open [file join $folder settle.dat] w]
+    set core [open [file join $folder settle.core] w]
+    set gate [open [file join $folder settle.gate] w]
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 2e-8}]
+        set low [step_value $time 2e-5 2e-7 1e-7 1e-6]
+        set high [step_value $time 2e-5 1e-7 2e-7 3e-6]
+        set core_low [step_value $time 2e-5 2e-7 1e-7 2e-6]
+        set core_high [step_value $time 2e-5 1e-7 2e-7 5e-7]
+        set kick [expr {$time < 2e-5 ? 0.0 : -0.015 * exp(-($time - 2e-5) / 4e-6)}]
+        puts $outputs "$time $low $time $low $time $low $time $high"
+        puts $core "$time $core_low $time $core_low $time $core_low $time $core_high"
+        puts $gate "$time [expr {0.8 + $kick}] $time 0.8 $time [expr {0.8 - 0.5 * $kick}]"
+    }
+    close $outputs
+    close $core
+    close $gate
+    set handle [open [file join $folder settle.final] w]
+    puts $handle "start 2e-5 1e-4\nfinal 1e-7 1e-7 1e-7 2e-7"
+    puts $handle "core 1e-7 1e-7 1e-7 2e-7\ngate 0.8 0.8 0.8"
+    close $handle
+} -body {
+    set output [exec tclsh $figures settle_core $folder]
+    foreach name {t_us t_fall_us t_step_us core_fall_us core_step_us gate_kick_mv gate_1mv_us} {
+        regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
+    }
+    list [near $figure(t_us) [expr {3.0 * log(10.0)}] 2e-2] \
+         [near $figure(t_fall_us) [expr {1.0 * log(20.0)}] 2e-2] \
+         [near $figure(t_step_us) [expr {3.0 * log(10.0)}] 2e-2] \
+         [near $figure(core_fall_us) [expr {2.0 * log(20.0)}] 2e-2] \
+         [near $figure(core_step_us) [expr {0.5 * log(10.0)}] 2e-2] \
+         [near $figure(gate_kick_mv) 15.0 1e-2] \
+         [near $figure(gate_1mv_us) [expr {4.0 * log(15.0)}] 2e-2]
+} -result {1 1 1 1 1 1 1}
+
+test settle-core-missing {an isolating bench without its gate lines fails} -setup {
+    set folder [makeDirectory settle_core_short]
+    set handle [open [file join $folder settle.dat] w]
+    puts $handle "0 1e-7 0 1e-7 0 1e-7 0 1e-7\n1e-4 1e-7 1e-4 1e-7 1e-4 1e-7 1e-4 1e-7"
+    close $handle
+    file copy -force [file join $folder settle.dat] [file join $folder settle.core]
+    set handle [open [file join $folder settle.final] w]
+    puts $handle "start 2e-5 1e-4\nfinal 1e-7 1e-7 1e-7 1e-7\ncore 1e-7 1e-7 1e-7 1e-7\ngate 0.8 0.8 0.8"
+    close $handle
+} -body {
+    catch {exec tclsh $figures settle_core $folder}
+} -result 1
+
+test departure-sign {a dip and a bump count alike, in either order} -body {
+    set times {0 1 2 3 4}
+    list [near [measure::departure $times {1.0 0.5 1.2 1.0 1.0} 1 1.0] 0.5 1e-9] \
+         [near [measure::departure $times {1.0 1.2 0.5 1.0 1.0} 1 1.0] 0.5 1e-9] \
+         [near [measure::departure $times {9.0 1.1 1.0 1.0 1.0} 1 1.0] 0.1 1e-9]
 } -result {1 1 1}
+
+test departure-empty {no samples after the start fails} -body {
+    measure::departure {0 1 2} {1 1 1} 5 1.0
+} -returnCodes error -match glob -result {no samples*}
 
 test settle-figure-short {a final file without the step down fails} -setup {
     set folder [makeDirectory settle_short]

@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|startup|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|power|loop \[folder\]"
     exit 2
 }
 
@@ -88,20 +88,44 @@ switch -- $bench {
         lassign [measure::rssi_line $rows 1.2e-9 4e-6] linearity
         emit lin_wide_db $linearity
     }
-    settle {
-        # the step up is the row, the falling outputs and the step back
-        # down are figures of their own
+    settle - settle_core {
+        # the step up is the row, the falling and the stepped outputs
+        # and the step back down are figures of their own
         lassign [measure::read_wrdata [data settle.dat] 4] times waves
         lassign [lindex [measure::read_rows [data settle.final] start 2] 0] start end
         set finals [lindex [measure::read_rows [data settle.final] final 4] 0]
         lassign [measure::window $times $waves $start $end] up_times up_waves
         emit t_us [expr {1e6 * [measure::settle_time $up_times $up_waves $start 0.05 $finals]}]
         emit t_fall_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 0 2] $start 0.05 [lrange $finals 0 2]]}]
+        emit t_step_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 3 3] $start 0.05 [lrange $finals 3 3]]}]
 
-        lassign [lindex [measure::read_rows [data settle.final] down 2] 0] start end
-        set finals [lindex [measure::read_rows [data settle.final] final_down 4] 0]
-        lassign [measure::window $times $waves $start $end] down_times down_waves
-        emit t_down_us [expr {1e6 * [measure::settle_time $down_times $down_waves $start 0.05 $finals]}]
+        if {$bench eq "settle"} {
+            lassign [lindex [measure::read_rows [data settle.final] down 2] 0] start end
+            set finals [lindex [measure::read_rows [data settle.final] final_down 4] 0]
+            lassign [measure::window $times $waves $start $end] down_times down_waves
+            emit t_down_us [expr {1e6 * [measure::settle_time $down_times $down_waves $start 0.05 $finals]}]
+        } else {
+            # core output currents before the mirror, and the kick
+            # that the step puts on the quiet gate lines
+            lassign [measure::read_wrdata [data settle.core] 4] times waves
+            set finals [lindex [measure::read_rows [data settle.final] core 4] 0]
+            lassign [measure::window $times $waves $start $end] up_times up_waves
+            emit core_fall_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 0 2] $start 0.05 [lrange $finals 0 2]]}]
+            emit core_step_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 3 3] $start 0.05 [lrange $finals 3 3]]}]
+
+            lassign [measure::read_wrdata [data settle.gate] 3] times waves
+            set finals [lindex [measure::read_rows [data settle.final] gate 3] 0]
+            lassign [measure::window $times $waves $start $end] up_times up_waves
+            set kick 0.0
+            set recovery 0.0
+            foreach wave $up_waves final $finals {
+                set kick [expr {max($kick, [measure::departure $up_times $wave $start $final])}]
+                set band [expr {1e-3 / abs($final)}]
+                set recovery [expr {max($recovery, [measure::settle_time $up_times [list $wave] $start $band [list $final]])}]
+            }
+            emit gate_kick_mv [expr {1e3 * $kick}]
+            emit gate_1mv_us [expr {1e6 * $recovery}]
+        }
     }
     startup {
         lassign [measure::read_wrdata [data $bench.dat] 4] times waves

@@ -211,6 +211,24 @@ proc measure::settle_time {times waves start band finals} {
     return [expr {$latest - $start}]
 }
 
+# Largest distance of a wave from its final value after start
+proc measure::departure {times wave start final} {
+    set largest ""
+    foreach time $times value $wave {
+        if {$time < $start} {
+            continue
+        }
+        set distance [expr {abs($value - $final)}]
+        if {$largest eq "" || $distance > $largest} {
+            set largest $distance
+        }
+    }
+    if {$largest eq ""} {
+        error "no samples after $start"
+    }
+    return $largest
+}
+
 # The samples of every wave between two times
 proc measure::window {times waves from to} {
     set first [lsearch -bisect -real $times $from]
