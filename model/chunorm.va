@@ -10,27 +10,30 @@ module chunorm_model(vdd, vss, vref, iref, in1, in2, in3, in4,
     inout out1, out2, out3, out4, rssi;
     electrical vdd, vss, vref, iref, in1, in2, in3, in4;
     electrical out1, out2, out3, out4, rssi;
-    electrical share1, share2, share3, share4, level;
+    electrical gate1, gate2, gate3, gate4, drain1, drain2, drain3, drain4, common;
 
     // ==============================================================
     // Parameters, taken from the transistor benches of one corner
     // ==============================================================
-    parameter real itot   = 1e-6  from (0:inf);   // sum of the outputs (A)
-    parameter real delta1 = 0     from (-1:inf);  // share offsets at equal inputs
-    parameter real delta2 = 0     from (-1:inf);
-    parameter real delta3 = 0     from (-1:inf);
-    parameter real delta4 = 0     from (-1:inf);
-    parameter real ioff   = 0     from [0:inf);   // offset current of each input (A)
-    parameter real alpha0 = 1     from (0:inf);   // pair exponent at sum = itot
-    parameter real alpha1 = 0;                    // its change per neper of sum
-    parameter real n      = 1.3   from (0:inf);   // RSSI slope factor
-    parameter real vr0    = 1.0;                  // RSSI at sum = itot (V)
-    parameter real tau    = 1e-6  from (0:inf);   // output time constant (s)
-    parameter real rin    = 1e3   from (0:inf);   // input resistance (Ohm)
-    parameter real ifloor = 1e-15 from (0:inf);   // keeps ln() away from zero
+    parameter real itot   = 1e-6    from (0:inf);   // sum of the outputs (A)
+    parameter real delta1 = 0       from (-1:inf);  // share offsets at equal inputs
+    parameter real delta2 = 0       from (-1:inf);
+    parameter real delta3 = 0       from (-1:inf);
+    parameter real delta4 = 0       from (-1:inf);
+    parameter real ioff   = 0       from [0:inf);   // offset current of each input (A)
+    parameter real alpha0 = 1       from (0:inf);   // pair exponent at sum = itot
+    parameter real alpha1 = 0;                      // its change per neper of sum
+    parameter real n      = 1.3     from (0:inf);   // RSSI slope factor
+    parameter real vr0    = 1.0;                    // RSSI at sum = itot (V)
+    parameter real qgate  = 0.5e-12 from (0:inf);   // gate-line charge, lag = qgate / I (C)
+    parameter real tauvc  = 2e-6    from (0:inf);   // lag of VC (s)
+    parameter real qdrain = 0.4e-12 from (0:inf);   // drain-node charge, lag = qdrain / Iout (C)
+    parameter real rin    = 1e3     from (0:inf);   // input resistance (Ohm)
+    parameter real ifloor = 1e-15   from (0:inf);   // keeps ln() away from zero
 
-    real sensed1, sensed2, sensed3, sensed4, total, alpha;
-    real weight1, weight2, weight3, weight4, weights;
+    real sensed1, sensed2, sensed3, sensed4;
+    real tracked1, tracked2, tracked3, tracked4, total, alpha;
+    real weight1, weight2, weight3, weight4, weights, drawn, smallest;
 
     analog function real positive;
         input x, least;
@@ -39,6 +42,8 @@ module chunorm_model(vdd, vss, vref, iref, in1, in2, in3, in4,
     endfunction
 
     analog begin
+        smallest = ifloor / itot;
+
         // inputs held at VREF
         I(vref, in1) <+ V(vref, in1) / rin;
         I(vref, in2) <+ V(vref, in2) / rin;
@@ -48,36 +53,50 @@ module chunorm_model(vdd, vss, vref, iref, in1, in2, in3, in4,
         sensed2 = positive(V(vref, in2) / rin, ifloor);
         sensed3 = positive(V(vref, in3) / rin, ifloor);
         sensed4 = positive(V(vref, in4) / rin, ifloor);
-        total   = sensed1 + sensed2 + sensed3 + sensed4;
+
+        // Each internal node holds a current over itot.
+
+        // gate lines: each loop integrates its own current error, so
+        // qgate d ln(tracked) / dt = sensed - tracked
+        I(gate1) <+ V(gate1) - sensed1 / itot + ddt(qgate / itot * ln(positive(V(gate1), smallest)));
+        I(gate2) <+ V(gate2) - sensed2 / itot + ddt(qgate / itot * ln(positive(V(gate2), smallest)));
+        I(gate3) <+ V(gate3) - sensed3 / itot + ddt(qgate / itot * ln(positive(V(gate3), smallest)));
+        I(gate4) <+ V(gate4) - sensed4 / itot + ddt(qgate / itot * ln(positive(V(gate4), smallest)));
+        tracked1 = itot * positive(V(gate1), smallest);
+        tracked2 = itot * positive(V(gate2), smallest);
+        tracked3 = itot * positive(V(gate3), smallest);
+        tracked4 = itot * positive(V(gate4), smallest);
+        total    = tracked1 + tracked2 + tracked3 + tracked4;
 
         // pair law: Iout_i = itot (1+delta_i) g(I_i) / sum_j (1+delta_j) g(I_j)
         // with g(I) = (I + ioff)^alpha.  alpha is the ratio of the slope
         // factors of input and output devices, whose gate drives differ
         // by VR - VC, so it moves with ln(sum) away from weak inversion.
         alpha   = alpha0 + alpha1 * ln(total / itot);
-        weight1 = (1 + delta1) * exp(alpha * ln((sensed1 + ioff) / itot));
-        weight2 = (1 + delta2) * exp(alpha * ln((sensed2 + ioff) / itot));
-        weight3 = (1 + delta3) * exp(alpha * ln((sensed3 + ioff) / itot));
-        weight4 = (1 + delta4) * exp(alpha * ln((sensed4 + ioff) / itot));
+        weight1 = (1 + delta1) * exp(alpha * ln((tracked1 + ioff) / itot));
+        weight2 = (1 + delta2) * exp(alpha * ln((tracked2 + ioff) / itot));
+        weight3 = (1 + delta3) * exp(alpha * ln((tracked3 + ioff) / itot));
+        weight4 = (1 + delta4) * exp(alpha * ln((tracked4 + ioff) / itot));
         weights = weight1 + weight2 + weight3 + weight4;
 
-        // first-order lag on every share and on the common node
-        I(share1) <+ V(share1) - weight1 / weights;
-        I(share1) <+ ddt(tau * V(share1));
-        I(share2) <+ V(share2) - weight2 / weights;
-        I(share2) <+ ddt(tau * V(share2));
-        I(share3) <+ V(share3) - weight3 / weights;
-        I(share3) <+ ddt(tau * V(share3));
-        I(share4) <+ V(share4) - weight4 / weights;
-        I(share4) <+ ddt(tau * V(share4));
-        I(level)  <+ V(level) - (vr0 - n * $vt * ln(total / itot));
-        I(level)  <+ ddt(tau * V(level));
+        // VC: Itot charges it and the output devices draw drawn * itot,
+        // drawn = weights exp(VC / n UT), so tauvc d ln(drawn / weights) / dt = 1 - drawn
+        I(common) <+ V(common) - 1 + ddt(tauvc * ln(positive(V(common), smallest) / weights));
+        drawn = positive(V(common), smallest);
 
-        // outputs sink into the next stage, RSSI through the buffer
-        I(out1, vss) <+ itot * V(share1);
-        I(out2, vss) <+ itot * V(share2);
-        I(out3, vss) <+ itot * V(share3);
-        I(out4, vss) <+ itot * V(share4);
-        V(rssi, vss) <+ V(level);
+        // drain nodes: each output device charges its own drain node,
+        // so qdrain d ln(Iout) / dt = itot drawn weight_i / weights - Iout
+        I(drain1) <+ V(drain1) - drawn * weight1 / weights + ddt(qdrain / itot * ln(positive(V(drain1), smallest)));
+        I(drain2) <+ V(drain2) - drawn * weight2 / weights + ddt(qdrain / itot * ln(positive(V(drain2), smallest)));
+        I(drain3) <+ V(drain3) - drawn * weight3 / weights + ddt(qdrain / itot * ln(positive(V(drain3), smallest)));
+        I(drain4) <+ V(drain4) - drawn * weight4 / weights + ddt(qdrain / itot * ln(positive(V(drain4), smallest)));
+
+        // outputs sink into the next stage, RSSI is VC through the buffer
+        // and leaves the static law by ln(drawn) while VC moves
+        I(out1, vss) <+ itot * V(drain1);
+        I(out2, vss) <+ itot * V(drain2);
+        I(out3, vss) <+ itot * V(drain3);
+        I(out4, vss) <+ itot * V(drain4);
+        V(rssi, vss) <+ vr0 - n * $vt * (ln(total / itot) - ln(drawn));
     end
 endmodule

@@ -461,6 +461,57 @@ test tau-flat {a transfer that never falls fails} -body {
     measure::time_constant {10 100 1000} {1 1 1}
 } -returnCodes error -match glob -result {*never falls*}
 
+proc phases {taus} {
+    set frequencies {}
+    set phases {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set frequency [expr {10.0 ** (1 + $k / 20.0)}]
+        set phase 0.0
+        foreach tau $taus {
+            set phase [expr {$phase - atan(2 * acos(-1) * $frequency * $tau)}]
+        }
+        lappend frequencies $frequency
+        lappend phases $phase
+    }
+    return [list $frequencies $phases]
+}
+
+test delay-known {one lag, and two lags that add} -body {
+    list [near [measure::delay {*}[phases {2e-6}]] 2e-6 0.01] \
+         [near [measure::delay {*}[phases {1e-6 2e-6}]] 3e-6 0.01]
+} -result {1 1}
+
+test delay-reference {the phase counts from the first frequency} -body {
+    lassign [phases {2e-6}] frequencies lags
+    near [measure::delay $frequencies [lmap phase $lags {expr {$phase + acos(-1)}}]] 2e-6 0.01
+} -result 1
+
+test delay-lead {a leading transfer fails} -body {
+    lassign [phases {2e-6}] frequencies lags
+    measure::delay $frequencies [lmap phase $lags {expr {-$phase}}]
+} -returnCodes error -match glob -result {*leads*}
+
+test delay-flat {a transfer that never lags fails} -body {
+    measure::delay {10 100 1000} {0 0 0}
+} -returnCodes error -match glob -result {*never lags*}
+
+test delay-short {phases that do not match the frequencies fail} -body {
+    measure::delay {10 100 1000} {0 0}
+} -returnCodes error -match glob -result {*one phase for every*}
+
+test charge-known {charge of lags that scale as 1 / I} -body {
+    list [near [measure::lag_charge {2.5e-7 2.5e-8} {2e-6 2e-5}] 5e-13 1e-9] \
+         [near [measure::lag_charge {2.5e-7 2.5e-8} {1.6e-6 2.4e-5}] [expr {sqrt(4e-13 * 6e-13)}] 1e-9]
+} -result {1 1}
+
+test charge-negative {a negative lag fails} -body {
+    measure::lag_charge {2.5e-7 2.5e-8} {2e-6 -2e-5}
+} -returnCodes error -match glob -result {*must be positive*}
+
+test charge-missing {a current without its lag fails} -body {
+    measure::lag_charge {2.5e-7 2.5e-8} {2e-6}
+} -returnCodes error -match glob -result {*one lag for every*}
+
 proc shares {inputs errors} {
     set row $inputs
     set sum [::tcl::mathop::+ {*}$inputs]
@@ -485,6 +536,24 @@ test gap-count {a missing pattern fails} -body {
     set row [shares {1e-9 1e-8 1e-7 1e-6} {0 0 0 0}]
     measure::share_gap [list $row $row] [list $row]
 } -returnCodes error -match glob -result {*model has 2 patterns*}
+
+test time-gap-known {a model 20% slow or 20% fast reads 20%} -body {
+    list [near [measure::time_gap {18e-6 50e-6} {15e-6 50e-6}] 20.0 1e-9] \
+         [near [measure::time_gap {12e-6 50e-6} {15e-6 50e-6}] 20.0 1e-9]
+} -result {1 1}
+
+test time-gap-order {the worst event wins in either order} -body {
+    list [near [measure::time_gap {18e-6 55e-6} {15e-6 50e-6}] 20.0 1e-9] \
+         [near [measure::time_gap {55e-6 18e-6} {50e-6 15e-6}] 20.0 1e-9]
+} -result {1 1}
+
+test time-gap-missing {a missing time fails} -body {
+    measure::time_gap {18e-6 55e-6} {15e-6}
+} -returnCodes error -match glob -result {*model has 2 times*}
+
+test time-gap-zero {a zero transistor time fails} -body {
+    measure::time_gap {18e-6} {0}
+} -returnCodes error -match glob -result {*must be positive*}
 
 # ==================================================================
 # Command line

@@ -383,6 +383,42 @@ proc measure::time_constant {frequencies magnitudes} {
     error "transfer never falls 3 dB"
 }
 
+# Group delay of a transfer at low frequency, read where its phase
+# (radians, against the first frequency) first lags by least degrees
+proc measure::delay {frequencies phases {least 1.0}} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $phases]} {
+        error "a delay needs two or more frequencies, with one phase for every frequency"
+    }
+    set reference [lindex $phases 0]
+    set limit [expr {$least * acos(-1) / 180.0}]
+    foreach frequency $frequencies phase $phases {
+        set lag [expr {$reference - $phase}]
+        if {$lag < -$limit} {
+            error "transfer leads by more than $least degrees at $frequency Hz"
+        }
+        if {$lag > $limit} {
+            return [expr {tan($lag) / (2.0 * acos(-1) * $frequency)}]
+        }
+    }
+    error "transfer never lags by $least degrees"
+}
+
+# Charge of a lag that scales as charge / current, from lags measured
+# at several currents (the geometric mean of current times lag)
+proc measure::lag_charge {currents lags} {
+    if {[llength $currents] < 1 || [llength $currents] != [llength $lags]} {
+        error "a lag charge needs one lag for every current"
+    }
+    set sum 0.0
+    foreach current $currents lag $lags {
+        if {$current <= 0 || $lag <= 0} {
+            error "currents and lags must be positive: $current A, $lag s"
+        }
+        set sum [expr {$sum + log($current * $lag)}]
+    }
+    return [expr {exp($sum / [llength $currents])}]
+}
+
 # Shares of the pair law, Iout_i = itot (1+delta_i) g_i / sum_j (1+delta_j) g_j
 # with g = ((I + offset) / itot)^alpha and alpha = alpha0 + alpha1 ln(sum / itot)
 proc measure::pair_shares {inputs itot deltas offset alpha0 alpha1} {
@@ -455,6 +491,22 @@ proc measure::share_gap {model transistors {itot 1e-6}} {
         foreach a [measure::share_errors $left $itot] b [measure::share_errors $right $itot] {
             set worst [expr {max($worst, abs($a - $b))}]
         }
+    }
+    return $worst
+}
+
+# Worst relative difference between the model's and the transistors'
+# times of the same events, in %
+proc measure::time_gap {model transistors} {
+    if {[llength $model] < 1 || [llength $model] != [llength $transistors]} {
+        error "model has [llength $model] times, transistors [llength $transistors]"
+    }
+    set worst 0.0
+    foreach left $model right $transistors {
+        if {$right <= 0 || $left < 0} {
+            error "times must be positive: model $left, transistors $right"
+        }
+        set worst [expr {max($worst, 100.0 * abs($left - $right) / $right)}]
     }
     return $worst
 }
