@@ -32,7 +32,7 @@ SWEEP_HEADER = ["corner", "patterns", "seed", "share_err_pct", "worst_pattern",
 MODEL_HEADER = ["corner", "itot_na", "delta1_pct", "delta2_pct", "delta3_pct",
                 "delta4_pct", "ioff_pa", "alpha0", "alpha1", "n", "vr0_v", "tau_us",
                 "gap_pct", "date"]
-MODEL_PARAMETERS = MODEL_HEADER[1:-2]
+STATIC_PARAMETERS = MODEL_HEADER[1:-3]
 
 LOOP_NAMES = {
     ("loop_conveyor", "d"): "Gate-line loop (D)",
@@ -118,7 +118,7 @@ def folder_figures(folder):
     return figures
 
 
-def read_rows(path, tag, width):
+def read_rows(path, tag, width, required=True):
     rows = []
     for count, line in enumerate(read_text(path, "data file").splitlines(), 1):
         fields = line.split()
@@ -128,6 +128,8 @@ def read_rows(path, tag, width):
             raise DatasheetError(f"{path}:{count}: expected {width} values after '{tag}'")
         rows.append([number(field, f"{path}:{count}") for field in fields[1:]])
     if not rows:
+        if not required:
+            return None
         raise DatasheetError(f"{path}: no '{tag}' rows")
     return numpy.array(rows)
 
@@ -265,6 +267,37 @@ def rssi_line(rows, low, high):
     return float(departure.max()), 1000.0 * 20.0 * slope
 
 
+# The samples between two times, from the last sample at or before
+# each, as the post scripts cut them
+def window(times, waves, start, end):
+    first = int(numpy.searchsorted(times, start, side="right")) - 1
+    last = int(numpy.searchsorted(times, end, side="right")) - 1
+    if first < 0 or last <= first:
+        raise DatasheetError(f"window {start:g} to {end:g} s is outside the run")
+    return times[first:last + 1], waves[:, first:last + 1]
+
+
+# Time after start at which every wave is last outside its band, a
+# fraction of its final value
+def settle_time(times, waves, start, band, finals):
+    times = numpy.asarray(times, dtype=float)
+    waves = numpy.atleast_2d(numpy.asarray(waves, dtype=float))
+    if len(finals) != len(waves):
+        raise DatasheetError(f"expected {len(waves)} final values, got {len(finals)}")
+    latest = start
+    for wave, final in zip(waves, finals):
+        if final == 0:
+            raise DatasheetError("final value is zero, band undefined")
+        outside = (times >= start) & (numpy.abs(wave - final) > abs(final) * band)
+        if not numpy.any(outside):
+            continue
+        last_out = times[outside][-1]
+        if last_out >= times[-1]:
+            raise DatasheetError("a wave is still outside its band at the end of the run")
+        latest = max(latest, last_out)
+    return float(latest - start)
+
+
 # Slope change per degree between the coldest and the hottest point
 def slope_drift(slopes):
     slopes = sorted(slopes)
@@ -393,13 +426,16 @@ class Run:
                     reasons[item["name"]] = item["pending"]
         return reasons
 
-    # What a bench simulated, from the cells that signoff handed its deck
     def source(self, bench):
+        if bench == "model":
+            return "model"
+        return self.netlist_source(bench)
+
+    # What a bench simulated, from the cells that signoff handed its deck
+    # or command (the model bench's transistors)
+    def netlist_source(self, bench):
         if bench in self.sources:
             return self.sources[bench]
-        if bench == "model":
-            self.sources[bench] = "model"
-            return "model"
         bench_root = os.path.join(self.folder, "spec", bench)
         if not os.path.isdir(bench_root):
             return self.listed_source(bench)
@@ -864,29 +900,60 @@ class Datasheet:
     def dynamics(self):
         self.add(heading(7, "Dynamics"))
         settle = self.chunorm.source("settle")
-        rows = []
-        for label, bench, name, scale in [
-                ("Settling, 25 to 250 nA (us)", "settle", "t_us", 1),
-                ("Falling outputs alone (us)", "settle", "t_fall_us", 1),
-                ("Step back, 250 to 25 nA (us)", "settle", "t_down_us", 1),
-                ("Recovery in the steps bench (ms)", "steps", "recovery_ms", 1),
-                ("Start-up (ms)", "startup", "t_us", 1e-3)]:
-            cells = []
-            for corner in self.corners:
-                value = self.figure(bench, corner, name)
-                cells.append(fmt(value * scale if value is not None else None))
-            rows.append([label] + cells)
+        rows = self.corner_rows([
+            ("Settling, 25 to 250 nA (us)", "settle.t_us", 1),
+            ("Falling outputs alone (us)", "settle.t_fall_us", 1),
+            ("Stepped output alone (us)", "settle.t_step_us", 1),
+            ("Step back, 250 to 25 nA (us)", "settle.t_down_us", 1),
+            ("Recovery in the steps bench (ms)", "steps.recovery_ms", 1),
+            ("Start-up (ms)", "startup.t_us", 1e-3),
+            ("Start-up from zero current (ms)", self.spec_figure("startup_zero", "startup_zero.t_us"), 1e-3)])
         self.figure_table(
             "Settling is the time until every output is within 5% of its final value after "
             "IN4 steps from 25 to 250 nA with the others at 25 nA, and the step back is the "
-            "return to 25 nA. Recovery is the slowest phase of the steps bench, whose inputs "
-            "step across 1 nA to 1 uA, and start-up runs from the supply ramp. The table "
-            f"below gives these times (chunorm run, {settle}).",
+            "return to 25 nA. The falling outputs (OUT1 to OUT3) and the stepped output (OUT4) "
+            "are also timed alone on the step up. Recovery is the slowest phase of the steps "
+            "bench, whose inputs step across 1 nA to 1 uA. Start-up runs from the supply ramp, "
+            "and the zero-current start begins with every output cascode off. The table below "
+            f"gives these times (chunorm run, {settle}).",
             ["Figure"] + self.corners, rows, "The settle, steps and startup benches are")
         if "settle" in self.plot_files:
             self.add(figure(self.plot_files["settle"],
-                            f"Output currents at tt as IN4 steps from 25 to 250 nA and back "
-                            f"(chunorm run, settle bench, {settle})."))
+                            f"Output currents at tt as IN4 steps from 25 to 250 nA and back, with "
+                            f"both steps marked (chunorm run, settle bench, {settle})."))
+
+        isolated = self.chunorm.source("settle_core")
+        rows = self.corner_rows([
+            ("Falling outputs (us)", "settle_core.t_fall_us", 1),
+            ("Stepped output (us)", "settle_core.t_step_us", 1),
+            ("Core currents, falling (us)", "settle_core.core_fall_us", 1),
+            ("Core current, stepped (us)", "settle_core.core_step_us", 1),
+            ("Quiet gate-line kick (mV)", "settle_core.gate_kick_mv", 1),
+            ("Quiet gate lines within 1 mV (us)", "settle_core.gate_1mv_us", 1)])
+        self.figure_table(
+            "The isolating bench (settle_core) repeats the step up with gate line 4 handed at "
+            "the step from its conveyor to an ideal source at its settled level, a source that "
+            "exists in the testbench only. Without the stepped channel's gate-line loop, what "
+            "remains is the settling of the core, VC, the drain nodes and the mirrors. The "
+            "core currents are sensed between the core and the mirrors, and the "
+            "kick is the largest departure of the quiet gate lines G1 to G3 from their final "
+            "level. The table below gives the 5% settling times and the kick "
+            f"(chunorm run, settle_core bench, {isolated}).",
+            ["Figure"] + self.corners, rows, "The isolating bench (settle_core)")
+
+        paths = self.start_paths()
+        share = self.chunorm.source("share")
+        rows = self.corner_rows([(f"Largest current, {figure_name.split('.', 1)[1]} ({unit})", figure_name, 1)
+                                 for figure_name, _, unit in paths])
+        named = [row for _, row, _ in paths if row]
+        row_text = f" (row {', '.join(named)})" if named else ""
+        if rows:
+            self.figure_table(
+                "The start-up path carries the current below at its largest over the share "
+                f"patterns{row_text} (chunorm run, share bench, {share}).",
+                ["Figure"] + self.corners, rows, "The start-up path current")
+        else:
+            self.add(paragraph(f"The start-up path current is {MISSING}."))
 
         rows = []
         for bench in ("loop_buffer", "loop_conveyor", "loop_rail", "loop_regulator"):
@@ -913,62 +980,117 @@ class Datasheet:
                             "Loop gain and phase at tt of the case that sets each loop's margin "
                             f"(chunorm run, {self.chunorm.source('loop_conveyor')})."))
 
+    # One row per figure ("bench.name"), one cell per corner
+    def corner_rows(self, entries):
+        rows = []
+        for label, figure_name, scale in entries:
+            bench, name = figure_name.split(".", 1)
+            cells = []
+            for corner in self.corners:
+                value = self.figure(bench, corner, name)
+                cells.append(fmt(value * scale if value is not None else None))
+            rows.append([label] + cells)
+        return rows
+
+    # The figure that a row of the configuration judges
+    def spec_figure(self, row, default):
+        for spec in self.chunorm.configuration["specs"]:
+            if spec["name"] == row and spec.get("figure"):
+                return spec["figure"]
+        return default
+
+    # The rows on the start-up path's current, or failing those the
+    # figures that the share bench printed for it
+    def start_paths(self):
+        paths = [(spec["figure"], spec["name"], spec.get("unit", "pA"))
+                 for spec in self.chunorm.configuration["specs"]
+                 if spec.get("figure", "").startswith("share.start_path_")]
+        if paths:
+            return sorted(set(paths))
+        printed = {name for corner in self.corners for name in self.chunorm.figures("share", corner)
+                   if name.startswith("start_path_")}
+        return [(f"share.{name}", None, "pA") for name in sorted(printed)]
+
     # ------------------------------------------------------------------
     def model(self):
         self.add(heading(8, "Model"))
         self.add(paragraph(
-            "The Verilog-A model, run under OpenVAF, computes each output as "
-            "Iout_i = Itot (1 + delta_i) g(I_i) / sum_j (1 + delta_j) g(I_j) through a "
-            "first-order lag of time constant tau, and RSSI = VR0 - n UT ln(sum I / Itot). "
-            "The pair law is g(I) = (I + Ioff)^alpha, where alpha = alpha0 + alpha1 ln(sum I / Itot) "
-            "is the ratio of the slope factors of the input and output devices. Their gate drives "
-            "differ by VR - VC, which moves with the input sum, so alpha carries the "
-            "moderate-inversion term. The parameters come from simulations of the blocks at the "
-            "same corner, at operating points off the share grid, and the model is compared with "
-            "the transistors over every pattern of the share bench. The worst gap is the "
-            "agreement figure."))
+            "The Verilog-A model, run under OpenVAF, holds each input at VREF and follows the "
+            "transistors through three lags. Each gate line tracks its input current I_i with "
+            "a lag of qgate / I_i, because the conveyor loop integrates its own current error. "
+            "The weights of the channels follow the pair law g(I) = (I + Ioff)^alpha, where "
+            "alpha = alpha0 + alpha1 ln(sum I / Itot) is the ratio of the slope factors of the "
+            "input and output devices. Their gate drives differ by VR - VC, which moves with "
+            "the input sum, so alpha carries the moderate-inversion term."))
+        self.add(paragraph(
+            "VC brings the current that the output devices draw back to Itot with a lag tauvc. "
+            "Until VC settles, that current moves with the weights of the channels, and the "
+            "outputs and RSSI move with it. Settled, the shares are "
+            "Iout_i = Itot (1 + delta_i) g(I_i) / sum_j (1 + delta_j) g(I_j) and "
+            "RSSI = VR0 - n UT ln(sum I / Itot). Each output reaches its pin through its own "
+            "drain node, with a lag of qdrain / Iout."))
+        self.add(paragraph(
+            "The static parameters (Itot, delta_i, Ioff, alpha0, alpha1, n and VR0) are fitted "
+            "to operating points of the transistors off the share grid. The dynamic ones come "
+            "from AC runs of the transistors at both ends of the settling step. The gate-line "
+            "lag is read at the -3 dB frequency of gate line 4 against IN4, and the lags of VC "
+            "and of the drain nodes as group delays against a current into VC. qgate and qdrain "
+            "are these lags times the node's current, in geometric mean over the operating "
+            "points, and tauvc is the mean lag of VC. The model is compared with the "
+            "transistors over every pattern of the share bench, whose worst gap is the "
+            "agreement figure, and on the step of IN4 from 25 to 250 nA and back, whose worst "
+            "relative difference of the 5% settling times is the settle gap."))
 
-        tt_figures = {}
-        if self.chunorm.has_bench("model", "tt"):
-            tt_figures = self.chunorm.figures("model", "tt")
-        records = self.record("model_parameters.csv", MODEL_HEADER)
-        header = ["Corner", "Itot (nA)", "delta1 (%)", "delta2 (%)", "delta3 (%)", "delta4 (%)",
-                  "Ioff (pA)", "alpha0", "alpha1", "n", "VR0 (V)", "tau (us)", "Gap (points)", "From"]
+        transistors = self.chunorm.netlist_source("model")
         rows = []
-        if tt_figures:
-            rows.append(["tt"] + [fmt(tt_figures.get(name), 6 if name == "alpha0" else 3) for name in MODEL_PARAMETERS]
-                        + [fmt(tt_figures.get("gap_pct")), "chunorm run"])
-        if records is not None:
-            for record in records:
-                if record["corner"] == "tt" and tt_figures:
-                    continue
-                rows.append([record["corner"]]
-                            + [fmt_record(record[name], {"itot_na": 4, "alpha0": 6}.get(name, 3))
-                               for name in MODEL_PARAMETERS]
-                            + [fmt_record(record["gap_pct"]), f"records, {record['date']}"])
-        if not tt_figures:
-            self.add(paragraph(f"The model bench is {MISSING}, so the tt parameters are not given."))
-        if records is None:
-            self.add(paragraph("The model parameters of the other corners are not recorded yet."))
-        if rows:
-            self.add(paragraph(
-                "The model parameters per corner are given below. The tt parameters come from "
-                "the model bench of the chunorm run and the others from the model parameter "
-                "records of the long sweep, with the date of each record."))
-            self.add(table(header, rows))
+        for label, name, source in [
+                ("qgate (pC)", "qgate_pc", "model"),
+                ("tauvc (us)", "tauvc_us", "model"),
+                ("qdrain (pC)", "qdrain_pc", "model"),
+                ("Settling up, transistors (us)", "tran_up_us", transistors),
+                ("Settling up, model (us)", "model_up_us", "model"),
+                ("Settling down, transistors (us)", "tran_down_us", transistors),
+                ("Settling down, model (us)", "model_down_us", "model"),
+                ("Settle gap (%)", "settle_gap_pct", "model"),
+                ("Stepped output lag at 250 nA (us)", "tau_us", transistors)]:
+            rows.append([label, source] + [fmt(self.figure("model", corner, name))
+                                           for corner in self.corners])
+        self.figure_table(
+            "The dynamic parameters (qgate, tauvc and qdrain), the settling times of model and "
+            "transistors and the settle gap come from the model bench of the chunorm run and are "
+            "given below per corner. The source column says model for the "
+            "model's figures and names the netlist of the transistor figures. The last row is "
+            "the small-signal lag of OUT4 against IN4 with IN4 at 250 nA, a transistor figure "
+            "that the model does not use.",
+            ["Figure", "Source"] + self.corners, rows, "The model bench", first=2)
 
-        agreement = [value for value in self.values_of(self.chunorm, "model_agreement")]
-        gap = agreement[0]["value"] if agreement else tt_figures.get("gap_pct")
-        spec = next((spec for spec in self.chunorm.configuration["specs"]
-                     if spec["name"] == "model_agreement"), {"max": 1.5})
-        if gap is None:
-            self.add(paragraph(f"The agreement figure (model_agreement) is {MISSING}."))
+        self.model_verdict("model_settle_gap", "settle_gap_pct", 25,
+                           "The model's 5% settling times differ from the transistors' by at most "
+                           "{value}% at tt against a limit of {limit}%, so the row is {verdict} "
+                           "(chunorm run, model).")
+        self.model_verdict("model_agreement", "gap_pct", 1.5,
+                           "The model agrees with the transistors within {value} points of share "
+                           "error at tt against a limit of {limit} points, so the row is {verdict} "
+                           "(chunorm run, model).")
+
+        records = self.record("model_parameters.csv", MODEL_HEADER)
+        if records is None:
+            self.add(paragraph("The static model parameters are not recorded yet."))
         else:
-            verdict = "met" if within(spec, gap) else "missed"
+            rows = [[record["corner"]]
+                    + [fmt_record(record[name], {"itot_na": 4, "alpha0": 6}.get(name, 3))
+                       for name in STATIC_PARAMETERS]
+                    + [fmt_record(record["gap_pct"]), record["date"]]
+                    for record in records]
             self.add(paragraph(
-                f"The model agrees with the transistors within {fmt(gap)} points of share "
-                f"error at tt against a limit of {spec.get('max'):g} points, so the row is "
-                f"{verdict} (chunorm run, model)."))
+                "The static parameters per corner are given below. They come from the model "
+                "parameter records of the last long sweep (make sweep-long), not from the "
+                "chunorm run, with the date of each record and the agreement gap of that sweep "
+                "(model, long-sweep records). The tau column of the records is not a parameter "
+                "of the present model and is not given."))
+            self.add(table(["Corner", "Itot (nA)", "delta1 (%)", "delta2 (%)", "delta3 (%)",
+                            "delta4 (%)", "Ioff (pA)", "alpha0", "alpha1", "n", "VR0 (V)",
+                            "Gap (points)", "Date"], rows))
 
         sweep = self.record("sweep_long.csv", SWEEP_HEADER)
         if sweep is None:
@@ -1002,6 +1124,20 @@ class Datasheet:
         self.add(table(["Corner", "Patterns", "Seed", "Share error (%)", "Worst pattern",
                         "RSSI linearity (dB)", "RSSI points", "Minutes", "Status", "Date"], rows))
         self.add(paragraph(f"The recorded sweeps took {fmt(seconds / 60.0)} minutes in all."))
+
+    # A tt row of the model bench, from the values table or else the
+    # bench's own figure
+    def model_verdict(self, row, name, default_limit, text):
+        found = [value for value in self.values_of(self.chunorm, row) if value["corner"] == "tt"]
+        value = found[0]["value"] if found else self.figure("model", "tt", name)
+        spec = next((spec for spec in self.chunorm.configuration["specs"]
+                     if spec["name"] == row), {"max": default_limit})
+        if value is None:
+            self.add(paragraph(f"The {row} row is {MISSING}."))
+            return
+        verdict = "met" if within(spec, value) else "missed"
+        self.add(paragraph(text.format(value=fmt(value), limit=f"{spec.get('max'):g}",
+                                       verdict=verdict)))
 
     def record(self, name, header):
         if not self.records_folder:
@@ -1080,10 +1216,36 @@ class Datasheet:
         if not self.chunorm.has_bench("settle", "tt"):
             return
         folder = self.chunorm.bench_folder("settle", "tt")
-        times, waves = read_wrdata(os.path.join(folder, "settle.dat"), 4)
+        data = os.path.join(folder, "settle.dat")
+        final = os.path.join(folder, "settle.final")
+        times, waves = read_wrdata(data, 4)
+
+        # the step up, then the step back where the run has one
+        marks = []
+        for edge_tag, final_tag, label, judged in [
+                ("start", "final", "step up",
+                 [("t_us", slice(0, 4)), ("t_fall_us", slice(0, 3)), ("t_step_us", slice(3, 4))]),
+                ("down", "final_down", "step back", [("t_down_us", slice(0, 4))])]:
+            edges = read_rows(final, edge_tag, 2, required=edge_tag == "start")
+            if edges is None:
+                continue
+            start, end = edges[0]
+            finals = read_rows(final, final_tag, 4)[0]
+            step_times, step_waves = window(times, waves, start, end)
+            for name, outputs in judged:
+                measured = 1e6 * settle_time(step_times, step_waves[outputs], start, 0.05, finals[outputs])
+                agree(data, measured, self.figure("settle", "tt", name))
+            marks.append((start, label))
+
         handle, axes = pyplot.subplots(figsize=PLOT_SIZE)
         for index, wave in enumerate(waves, 1):
             axes.plot(times * 1e6, wave * 1e9, label=f"OUT{index}")
+        low, high = axes.get_ylim()
+        axes.set_ylim(low, high + 0.1 * (high - low))
+        for start, label in marks:
+            axes.axvline(start * 1e6, color="gray", linewidth=0.8, linestyle="--")
+            axes.annotate(label, (start * 1e6, 1.0), xycoords=("data", "axes fraction"),
+                          xytext=(3, -12), textcoords="offset points", fontsize=8, color="gray")
         self.finish(handle, axes, "settle", "Time (us)", "Output current (nA)")
 
     def plot_loops(self):

@@ -1,0 +1,8 @@
+* The cells of bench settle_core
+* core, extracted by the project
+* core
+.subckt core A B
+.ends core
+* conveyor
+.subckt conveyor A B
+.ends conveyor
