@@ -263,7 +263,8 @@ outputs.
 ====================
 
 The Verilog-A model (model/chunorm.va, compiled by ``make model`` with
-OpenVAF) holds each input at VREF through 1 kOhm and computes
+OpenVAF) holds each input at VREF through 1 kOhm. Its statics are the
+pair law and the RSSI law.
 
 .. code-block:: text
 
@@ -271,26 +272,43 @@ OpenVAF) holds each input at VREF through 1 kOhm and computes
    g(I)   = (I + Ioff) ^ alpha,   alpha = alpha0 + alpha1 ln(sum I / Itot)
    RSSI   = VR0 - n UT ln(sum I / Itot)
 
-each through a first-order lag of time constant tau. The exponent
-alpha is the ratio of the slope factors of the input and output
-devices of a pair. Their sources sit at VR and VC, so their gate
-drives differ by VR - VC, which follows ln(sum I), and the slope factor
-of a device falls as it leaves weak inversion. alpha then moves with
-the input sum, and this term carries the pattern-dependent error that
-constant offsets cannot follow.
+The exponent alpha is the ratio of the slope factors of the input and
+output devices of a pair. Their sources sit at VR and VC, so their
+gate drives differ by VR - VC, which follows ln(sum I), and the slope
+factor of a device falls as it leaves weak inversion. alpha then moves
+with the input sum, and this term carries the pattern-dependent error
+that constant offsets cannot follow.
+
+Three lags carry the dynamics, each written as its equation with ddt
+only. Every internal node holds a current over Itot.
+
+.. code-block:: text
+
+   qgate  d ln(I_track,i) / dt = I_i - I_track,i          gate line i
+   tauvc  d ln(D / W) / dt     = 1 - D                     VC, D = drawn / Itot
+   qdrain d ln(Iout_i) / dt    = Itot D w_i / W - Iout_i   drain node i
+
+The gate-line loop integrates its own current error, so its lag is
+qgate / I_i and grows as a channel falls. VC is charged by Itot and
+drained by the output devices, and the shares and RSSI follow it while
+it moves. Each output device charges its own drain node, whose lag is
+qdrain / Iout_i.
 
 The model bench (``signoff/chunorm.toml``, bench ``model``, a command
 bench running benches/model.tcl) simulates the whole signal path at
 the corner it is run for, with the core and the Itot source extracted.
-Ten operating points, all off the share grid, give the parameters:
+Its operating points and AC runs give the parameters:
 
 ====================================  ==========================================
 Operating point (nA)                  Parameters
 ====================================  ==========================================
 100, 100, 100, 100                    Itot (sum of outputs), delta_i
-250, 25, 25, 25, with AC on IN1       tau, from the -3 dB frequency of OUT1
 eight spreads from 1.5 nA to 1 uA     Ioff, alpha0, alpha1 (least squares)
 all ten                               n, VR0 (RSSI against ln(sum I))
+25, 25, 25, 250 and 25, 25, 25, 25    qgate (IN4 to G4, -3 dB lag times
+                                      current), tauvc (group delay of VC
+                                      under a small current into it),
+                                      qdrain (OUT1 and OUT4 against VC)
 ====================================  ==========================================
 
 The compiled model then runs the 41 patterns of the share bench, and
