@@ -35,6 +35,7 @@ while k < length(level1)
   let now3 = level3[k]
   let now4 = level4[k]
   echo "point $&now1 $&now2 $&now3 $&now4 $&i(vout1) $&i(vout2) $&i(vout3) $&i(vout4)" >> share.dat
+  echo "start $&i(v.xdut.xopen.vstart1) $&i(v.xdut.xopen.vstart2) $&i(v.xdut.xopen.vstart3) $&i(v.xdut.xopen.vstart4)" >> share.dat
 
   * spread of each side's four regulated drains
   let inner = vector(4)

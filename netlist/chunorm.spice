@@ -55,10 +55,16 @@ vcore3 Y3 YM3 0
 vcore4 Y4 YM4 0
 
 * output mirrors with their output drain regulators
-xmirror1 YM1 OUT1 VBN VSS VDDM VC XO1 RO1 G1 mirror
-xmirror2 YM2 OUT2 VBN VSS VDDM VC XO2 RO2 G2 mirror
-xmirror3 YM3 OUT3 VBN VSS VDDM VC XO3 RO3 G3 mirror
-xmirror4 YM4 OUT4 VBN VSS VDDM VC XO4 RO4 G4 mirror
+xmirror1 YM1 OUT1 VBN VSS VDDM VC XO1 RO1 G1 START1 mirror
+xmirror2 YM2 OUT2 VBN VSS VDDM VC XO2 RO2 G2 START2 mirror
+xmirror3 YM3 OUT3 VBN VSS VDDM VC XO3 RO3 G3 START3 mirror
+xmirror4 YM4 OUT4 VBN VSS VDDM VC XO4 RO4 G4 START4 mirror
+
+* start-up path currents, read by the share bench
+vstart1 START1 VSS 0
+vstart2 START2 VSS 0
+vstart3 START3 VSS 0
+vstart4 START4 VSS 0
 
 * RSSI buffer
 xbuffer VDDA VSS VC RSSIN RSSI NBB buffer

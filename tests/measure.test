@@ -273,6 +273,51 @@ test settle-figure-short {a final file without the step down fails} -setup {
     catch {exec tclsh $figures settle $folder}
 } -result 1
 
+test largest-known {largest magnitude of either sign, in either order} -body {
+    set low {{1e-13 -3e-13 0 0}}
+    set high {{2e-13 0 0 1e-14}}
+    list [near [measure::largest_magnitude [concat $low $high]] 3e-13 1e-9] \
+         [near [measure::largest_magnitude [concat $high $low]] 3e-13 1e-9] \
+         [near [measure::largest_magnitude $high] 2e-13 1e-9]
+} -result {1 1 1}
+
+test largest-empty {no values fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {no values*}
+
+test startup-zero-figure {time until every output is within 5% from the held-off start} -setup {
+    set folder [makeDirectory startup_zero_case]
+    set handle [open [file join $folder startup_zero.dat] w]
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 2e-6}]
+        set slow [expr {1e-9 * (1.0 - exp(-$time / 1e-3))}]
+        set fast [expr {1e-6 * (1.0 - exp(-$time / 2e-4))}]
+        puts $handle "$time $slow $time $fast $time $fast $time $fast"
+    }
+    close $handle
+    set handle [open [file join $folder startup_zero.final] w]
+    puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+    close $handle
+} -body {
+    set output [exec tclsh $figures startup_zero $folder]
+    regexp {t_us = ([0-9.e+-]+)} $output -> value
+    near $value [expr {1e3 * log(20.0)}] 1e-2
+} -result 1
+
+test startup-zero-stuck {a channel that never starts fails} -setup {
+    set folder [makeDirectory startup_zero_stuck]
+    set handle [open [file join $folder startup_zero.dat] w]
+    foreach time {0 1e-3 2e-3} {
+        puts $handle "$time 1e-11 $time 1e-6 $time 1e-6 $time 1e-6"
+    }
+    close $handle
+    set handle [open [file join $folder startup_zero.final] w]
+    puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+    close $handle
+} -body {
+    catch {exec tclsh $figures startup_zero $folder}
+} -result 1
+
 test power-figure {block powers add up to the total} -setup {
     set folder [makeDirectory power_case]
     set handle [open [file join $folder power.dat] w]
@@ -493,6 +538,32 @@ test figures-share {share figure from a case folder} -body {
     set output [exec tclsh $figures share [file join $cases share]]
     regexp {err_pct = ([0-9.e+-]+)} $output -> value
     near $value 2.0 1e-4
+} -result 1
+
+test figures-start-path {largest start-up path current in pA} -body {
+    set output [exec tclsh $figures share [file join $cases share]]
+    regexp {start_path_pa = ([0-9.e+-]+)} $output -> value
+    near $value 0.4 1e-6
+} -result 1
+
+test figures-start-path-missing {a share file without start-up rows fails} -setup {
+    set folder [makeDirectory share_without_start]
+    set handle [open [file join $folder share.dat] w]
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    close $handle
+} -body {
+    catch {exec tclsh $figures share $folder}
+} -result 1
+
+test figures-start-path-short {one start-up row for two patterns fails} -setup {
+    set folder [makeDirectory share_short_start]
+    set handle [open [file join $folder share.dat] w]
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    puts $handle "start 0 0 0 1e-13"
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    close $handle
+} -body {
+    catch {exec tclsh $figures share $folder}
 } -result 1
 
 test figures-offsets {largest offset of either sign} -body {

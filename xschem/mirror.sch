@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {mirror.sch  output mirror and output cascode regulator} -200 -700 0 0 0.5 0.5 {}
+T {------------------------------------------------------------
+mirror.sch  output mirror, drain regulator and drain neutralizer
+------------------------------------------------------------} -200 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 -580 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -300 -560 0 0 {name=p3 lab=VBN}
@@ -14,6 +16,7 @@ C {devices/ipin.sym} -300 -500 0 0 {name=p6 lab=VC}
 C {devices/ipin.sym} -300 -480 0 0 {name=p7 lab=XO}
 C {devices/opin.sym} -300 -460 0 0 {name=p8 lab=RO}
 C {devices/ipin.sym} -300 -440 0 0 {name=p9 lab=G}
+C {devices/iopin.sym} -300 -420 0 0 {name=p10 lab=START}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=8 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 lab=source_in}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=IN}
@@ -73,7 +76,7 @@ C {devices/lab_pin.sym} 1720 -180 0 1 {name=l37 lab=RO}
 C {devices/lab_pin.sym} 1680 -150 0 0 {name=l38 lab=XO}
 C {devices/lab_pin.sym} 1720 -120 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1720 -150 0 1 {name=l40 lab=VSS}
-T {128 times MR's W/L at twice its current, so XO sits n UT ln 64 below VC} 1760 -160 0 0 0.2 0.2 {}
+T {128 times MR's W/L at twice its current, so XO sits n UT ln 64 below VC; narrower pairs spread XO by 4 to 19 mV over the channel currents} 1760 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l42 lab=P}
@@ -111,3 +114,108 @@ C {devices/capa.sym} 200 300 0 0 {name=CW1 m=1 value=50f footprint=1206 device="
 C {devices/lab_pin.sym} 200 270 0 1 {name=l63 lab=OUT}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l64 lab=VSS}
 T {output route to the next stage, wire estimate} 240 290 0 0 0.2 0.2 {}
+T {drain neutralizer: N = XO + (CA/C2) (XO - G), so CN returns the charge that the gate-drain capacitance of Mout draws from XO} 3100 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -150 0 0 {name=MNA L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -180 0 1 {name=l_MNA_d lab=DA}
+C {devices/lab_pin.sym} 3080 -150 0 0 {name=l_MNA_g lab=XO}
+C {devices/lab_pin.sym} 3120 -120 0 1 {name=l_MNA_s lab=NT}
+C {devices/lab_pin.sym} 3120 -150 0 1 {name=l_MNA_b lab=VSS}
+T {amplifier input on XO, small so that XO stays small} 3160 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -150 0 0 {name=MNB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -180 0 1 {name=l_MNB_d lab=N}
+C {devices/lab_pin.sym} 3680 -150 0 0 {name=l_MNB_g lab=SUM}
+C {devices/lab_pin.sym} 3720 -120 0 1 {name=l_MNB_s lab=NT}
+C {devices/lab_pin.sym} 3720 -150 0 1 {name=l_MNB_b lab=VSS}
+T {matched to MNA} 3760 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=MPA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -430 0 1 {name=l_MPA_d lab=VDD}
+C {devices/lab_pin.sym} 3080 -400 0 0 {name=l_MPA_g lab=DA}
+C {devices/lab_pin.sym} 3120 -370 0 1 {name=l_MPA_s lab=DA}
+C {devices/lab_pin.sym} 3120 -400 0 1 {name=l_MPA_b lab=VDD}
+T {mirror load} 3160 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=MPB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -430 0 1 {name=l_MPB_d lab=VDD}
+C {devices/lab_pin.sym} 3680 -400 0 0 {name=l_MPB_g lab=DA}
+C {devices/lab_pin.sym} 3720 -370 0 1 {name=l_MPB_s lab=N}
+C {devices/lab_pin.sym} 3720 -400 0 1 {name=l_MPB_b lab=VDD}
+T {matched to MPA} 3760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNT L=8 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 70 0 1 {name=l_MNT_d lab=NT}
+C {devices/lab_pin.sym} 3380 100 0 0 {name=l_MNT_g lab=VBN}
+C {devices/lab_pin.sym} 3420 130 0 1 {name=l_MNT_s lab=VSS}
+C {devices/lab_pin.sym} 3420 100 0 1 {name=l_MNT_b lab=VSS}
+T {fourteen VBN units, 350 nA: a slower drive lags VC and overdrains XO, which then undershoots at ss, 0 C} 3460 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -400 0 0 {name=MRA L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -430 0 1 {name=l_MRA_d lab=N}
+C {devices/lab_pin.sym} 4280 -400 0 0 {name=l_MRA_g lab=MID}
+C {devices/lab_pin.sym} 4320 -370 0 1 {name=l_MRA_s lab=MID}
+C {devices/lab_pin.sym} 4320 -400 0 1 {name=l_MRA_b lab=N}
+T {back-to-back diodes: above a gigaohm near zero, and conducting once N and SUM part by more than a threshold} 4360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -150 0 0 {name=MRB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -180 0 1 {name=l_MRB_d lab=SUM}
+C {devices/lab_pin.sym} 4280 -150 0 0 {name=l_MRB_g lab=MID}
+C {devices/lab_pin.sym} 4320 -120 0 1 {name=l_MRB_s lab=MID}
+C {devices/lab_pin.sym} 4320 -150 0 1 {name=l_MRB_b lab=SUM}
+T {matched to MRA} 4360 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4900 -430 0 0 {name=l_CN_t lab=N}
+C {devices/lab_pin.sym} 4900 -370 0 0 {name=l_CN_b lab=XO}
+T {1 pF, so that CN CA / C2 is 4 pF of the 5 pF on XO; 0.1 pF either way moves the falling outputs by about 0.3 us} 4960 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4900 -180 0 0 {name=l_C2_t lab=N}
+C {devices/lab_pin.sym} 4900 -120 0 0 {name=l_C2_b lab=SUM}
+T {feedback, 0.25 pF} 4960 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 100 0 0 {name=CA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4900 70 0 0 {name=l_CA_t lab=G}
+C {devices/lab_pin.sym} 4900 130 0 0 {name=l_CA_b lab=SUM}
+T {four times C2, so N moves four times as far as XO - G} 4960 90 0 0 0.2 0.2 {}
+T {start-up: pulls RO down only while the output cascode carries no current} 3100 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 750 0 0 {name=MSB1 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 720 0 1 {name=l_MSB1_d lab=SB}
+C {devices/lab_pin.sym} 3080 750 0 0 {name=l_MSB1_g lab=VBN}
+C {devices/lab_pin.sym} 3120 780 0 1 {name=l_MSB1_s lab=SBM}
+C {devices/lab_pin.sym} 3120 750 0 1 {name=l_MSB1_b lab=VSS}
+T {two in series, about 5 nA from VBN; W 0.42 at L 20 has a negative Pclm on the ss card} 3160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 500 0 0 {name=MSD L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 470 0 1 {name=l_MSD_d lab=VDD}
+C {devices/lab_pin.sym} 3080 500 0 0 {name=l_MSD_g lab=SB}
+C {devices/lab_pin.sym} 3120 530 0 1 {name=l_MSD_s lab=SB}
+C {devices/lab_pin.sym} 3120 500 0 1 {name=l_MSD_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 500 0 0 {name=MSP1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 470 0 1 {name=l_MSP1_d lab=VDD}
+C {devices/lab_pin.sym} 3680 500 0 0 {name=l_MSP1_g lab=SB}
+C {devices/lab_pin.sym} 3720 530 0 1 {name=l_MSP1_s lab=SPM}
+C {devices/lab_pin.sym} 3720 500 0 1 {name=l_MSP1_b lab=VDD}
+T {four in series, about 45 pA into DEAD at every corner; a narrower pfet conducts more} 3760 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 750 0 0 {name=MSS L=8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 720 0 1 {name=l_MSS_d lab=DEAD}
+C {devices/lab_pin.sym} 3680 750 0 0 {name=l_MSS_g lab=IN}
+C {devices/lab_pin.sym} 3720 780 0 1 {name=l_MSS_s lab=VSS}
+C {devices/lab_pin.sym} 3720 750 0 1 {name=l_MSS_b lab=VSS}
+T {half of M1: the smallest channel, 0.33 nA, sinks nearly four times the pull-up and holds DEAD near VSS} 3760 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 750 0 0 {name=MSU L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 720 0 1 {name=l_MSU_d lab=RO}
+C {devices/lab_pin.sym} 4280 750 0 0 {name=l_MSU_g lab=DEAD}
+C {devices/lab_pin.sym} 4320 780 0 1 {name=l_MSU_s lab=START}
+C {devices/lab_pin.sym} 4320 750 0 1 {name=l_MSU_b lab=VSS}
+T {long, so that it leaks below half a picoampere at 70 C with DEAD low, and small, so that DEAD rises in about a millisecond} 4360 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 950 0 0 {name=MSB2 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 920 0 1 {name=l_MSB2_d lab=SBM}
+C {devices/lab_pin.sym} 3080 950 0 0 {name=l_MSB2_g lab=VBN}
+C {devices/lab_pin.sym} 3120 980 0 1 {name=l_MSB2_s lab=VSS}
+C {devices/lab_pin.sym} 3120 950 0 1 {name=l_MSB2_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 620 0 0 {name=MSP2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 590 0 1 {name=l_MSP2_d lab=SPM}
+C {devices/lab_pin.sym} 3680 620 0 0 {name=l_MSP2_g lab=SB}
+C {devices/lab_pin.sym} 3720 650 0 1 {name=l_MSP2_s lab=SPN}
+C {devices/lab_pin.sym} 3720 620 0 1 {name=l_MSP2_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 740 0 0 {name=MSP3 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 710 0 1 {name=l_MSP3_d lab=SPN}
+C {devices/lab_pin.sym} 3680 740 0 0 {name=l_MSP3_g lab=SB}
+C {devices/lab_pin.sym} 3720 770 0 1 {name=l_MSP3_s lab=SPO}
+C {devices/lab_pin.sym} 3720 740 0 1 {name=l_MSP3_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 860 0 0 {name=MSP4 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 830 0 1 {name=l_MSP4_d lab=SPO}
+C {devices/lab_pin.sym} 3680 860 0 0 {name=l_MSP4_g lab=SB}
+C {devices/lab_pin.sym} 3720 890 0 1 {name=l_MSP4_s lab=DEAD}
+C {devices/lab_pin.sym} 3720 860 0 1 {name=l_MSP4_b lab=VDD}

@@ -24,7 +24,7 @@ vy    yin  y    0
 * ==================================================================
 vout  load out  0
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror y out vbn 0 vdd vc xo ro gate mirror
+xmirror y out vbn 0 vdd vc xo ro gate 0 mirror
 
 .control
 set num_threads=1

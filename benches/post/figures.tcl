@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|startup_zero|power|loop \[folder\]"
     exit 2
 }
 
@@ -36,6 +36,14 @@ switch -- $bench {
     share - share_low - core {
         set rows [measure::read_rows [data share.dat] point 8]
         emit err_pct [measure::share_error $rows]
+        if {$bench eq "share"} {
+            # start-up path current of each channel at every pattern
+            set paths [measure::read_rows [data share.dat] start 4]
+            if {[llength $paths] != [llength $rows]} {
+                error "share: [llength $paths] start-up rows for [llength $rows] patterns"
+            }
+            emit start_path_pa [expr {1e12 * [measure::largest_magnitude $paths]}]
+        }
         if {$bench eq "share_low"} {
             set headroom [measure::read_rows [data share.dat] headroom 1]
             emit vdd_vc_min_v [tcl::mathfunc::min {*}[concat {*}$headroom]]
@@ -127,7 +135,7 @@ switch -- $bench {
             emit gate_1mv_us [expr {1e6 * $recovery}]
         }
     }
-    startup {
+    startup - startup_zero {
         lassign [measure::read_wrdata [data $bench.dat] 4] times waves
         set start [lindex [measure::read_rows [data $bench.final] start 1] 0 0]
         set finals [lindex [measure::read_rows [data $bench.final] final 4] 0]

@@ -229,6 +229,22 @@ proc measure::departure {times wave start final} {
     return $largest
 }
 
+# Largest magnitude over every value of every row
+proc measure::largest_magnitude {rows} {
+    set largest ""
+    foreach row $rows {
+        foreach value $row {
+            if {$largest eq "" || abs($value) > $largest} {
+                set largest [expr {abs($value)}]
+            }
+        }
+    }
+    if {$largest eq ""} {
+        error "no values"
+    }
+    return $largest
+}
+
 # The samples of every wave between two times
 proc measure::window {times waves from to} {
     set first [lsearch -bisect -real $times $from]
