@@ -10,7 +10,10 @@ xdut vdd vss vref iref in1 in2 in3 in4 out1 out2 out3 out4 rssi chunorm
 * The transient starts from an operating point with every output
 * cascode gate held at VDD, so that no channel carries current and its
 * drain rests at VC.  The gates are released at the first step.
-.ic v(xdut.xopen.co1)={vdd} v(xdut.xopen.co2)={vdd} v(xdut.xopen.co3)={vdd} v(xdut.xopen.co4)={vdd}
+.ic v(xdut.co1)={vdd}
+.ic v(xdut.co2)={vdd}
+.ic v(xdut.co3)={vdd}
+.ic v(xdut.co4)={vdd}
 
 .control
 set num_threads=1

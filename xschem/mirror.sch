@@ -169,7 +169,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 100 0 0 {name=CA W=22 L=22 MF=1 model=cap
 C {devices/lab_pin.sym} 4900 70 0 0 {name=l_CA_t lab=G}
 C {devices/lab_pin.sym} 4900 130 0 0 {name=l_CA_b lab=SUM}
 T {four times C2, so N moves four times as far as XO - G} 4960 90 0 0 0.2 0.2 {}
-T {start-up: pulls RO down only while the output cascode carries no current} 3100 380 0 0 0.25 0.25 {}
+T {start-up: a regulator tail only while the output cascode carries no current; a pull-down on RO put its junction leakage into the regulator balance} 3100 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 750 0 0 {name=MSB1 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 720 0 1 {name=l_MSB1_d lab=SB}
 C {devices/lab_pin.sym} 3080 750 0 0 {name=l_MSB1_g lab=VBN}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 3720 780 0 1 {name=l_MSS_s lab=VSS}
 C {devices/lab_pin.sym} 3720 750 0 1 {name=l_MSS_b lab=VSS}
 T {half of M1: the smallest channel, 0.33 nA, sinks nearly four times the pull-up and holds DEAD near VSS} 3760 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 750 0 0 {name=MSU L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4320 720 0 1 {name=l_MSU_d lab=RO}
+C {devices/lab_pin.sym} 4320 720 0 1 {name=l_MSU_d lab=tail}
 C {devices/lab_pin.sym} 4280 750 0 0 {name=l_MSU_g lab=DEAD}
 C {devices/lab_pin.sym} 4320 780 0 1 {name=l_MSU_s lab=START}
 C {devices/lab_pin.sym} 4320 750 0 1 {name=l_MSU_b lab=VSS}
