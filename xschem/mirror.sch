@@ -139,12 +139,12 @@ C {devices/lab_pin.sym} 3680 -400 0 0 {name=l_MPB_g lab=DA}
 C {devices/lab_pin.sym} 3720 -370 0 1 {name=l_MPB_s lab=N}
 C {devices/lab_pin.sym} 3720 -400 0 1 {name=l_MPB_b lab=VDD}
 T {matched to MPA} 3760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNT L=8 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNT L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 70 0 1 {name=l_MNT_d lab=NT}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l_MNT_g lab=VBN}
 C {devices/lab_pin.sym} 3420 130 0 1 {name=l_MNT_s lab=VSS}
 C {devices/lab_pin.sym} 3420 100 0 1 {name=l_MNT_b lab=VSS}
-T {fourteen VBN units, 350 nA: a slower drive lags VC and overdrains XO, which then undershoots at ss, 0 C} 3460 90 0 0 0.2 0.2 {}
+T {400 nA from VBN: a slower drive lags VC and overdrains XO, which then undershoots at ss, 0 C; more breaks the power budget} 3460 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -400 0 0 {name=MRA L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -430 0 1 {name=l_MRA_d lab=N}
 C {devices/lab_pin.sym} 4280 -400 0 0 {name=l_MRA_g lab=MID}
@@ -157,10 +157,10 @@ C {devices/lab_pin.sym} 4280 -150 0 0 {name=l_MRB_g lab=MID}
 C {devices/lab_pin.sym} 4320 -120 0 1 {name=l_MRB_s lab=MID}
 C {devices/lab_pin.sym} 4320 -150 0 1 {name=l_MRB_b lab=SUM}
 T {matched to MRA} 4360 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=22.25 L=22.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -430 0 0 {name=l_CN_t lab=N}
 C {devices/lab_pin.sym} 4900 -370 0 0 {name=l_CN_b lab=XO}
-T {1 pF, so that CN CA / C2 is 4 pF of the 5 pF on XO; 0.1 pF either way moves the falling outputs by about 0.3 us} 4960 -410 0 0 0.2 0.2 {}
+T {1 pF, so that CN CA / C2 is 4 pF of the 5 pF on XO; the MIM corners move the falling outputs by 0.5 us, 0.05 pF by 0.15 us} 4960 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -180 0 0 {name=l_C2_t lab=N}
 C {devices/lab_pin.sym} 4900 -120 0 0 {name=l_C2_b lab=SUM}
