@@ -285,32 +285,61 @@ test largest-empty {no values fails} -body {
     measure::largest_magnitude {}
 } -returnCodes error -match glob -result {no values*}
 
-test startup-zero-figure {time until every output is within 5% from the held-off start} -setup {
-    set folder [makeDirectory startup_zero_case]
-    set handle [open [file join $folder startup_zero.dat] w]
+# A start from zero: every output rises to its final value
+proc write_start {path slow} {
+    set handle [open $path w]
     for {set step 0} {$step <= 5000} {incr step} {
         set time [expr {$step * 2e-6}]
-        set slow [expr {1e-9 * (1.0 - exp(-$time / 1e-3))}]
-        set fast [expr {1e-6 * (1.0 - exp(-$time / 2e-4))}]
-        puts $handle "$time $slow $time $fast $time $fast $time $fast"
+        set low [expr {1e-9 * (1.0 - exp(-$time / $slow))}]
+        set high [expr {1e-6 * (1.0 - exp(-$time / 2e-4))}]
+        puts $handle "$time $low $time $high $time $high $time $high"
+    }
+    close $handle
+}
+
+test startup-zero-figure {the slower of the two held-off starts, in either order} -setup {
+    set first [makeDirectory startup_zero_case]
+    write_start [file join $first startup_zero.dat] 1e-3
+    write_start [file join $first startup_zero.low] 5e-4
+    set second [makeDirectory startup_zero_swapped]
+    write_start [file join $second startup_zero.dat] 5e-4
+    write_start [file join $second startup_zero.low] 1e-3
+    foreach folder [list $first $second] {
+        set handle [open [file join $folder startup_zero.final] w]
+        puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+        close $handle
+    }
+} -body {
+    set result {}
+    foreach folder [list $first $second] {
+        set output [exec tclsh $figures startup_zero $folder]
+        foreach name {t_us t_every_us t_low_us} {
+            regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
+        }
+        lappend result [near $figure(t_us) [expr {1e3 * log(20.0)}] 1e-2]
+    }
+    lappend result [near $figure(t_every_us) [expr {5e2 * log(20.0)}] 1e-2] \
+        [near $figure(t_low_us) [expr {1e3 * log(20.0)}] 1e-2]
+} -result {1 1 1 1}
+
+test startup-zero-stuck {a channel that never starts fails} -setup {
+    set folder [makeDirectory startup_zero_stuck]
+    write_start [file join $folder startup_zero.dat] 1e-3
+    set handle [open [file join $folder startup_zero.low] w]
+    foreach time {0 1e-3 2e-3} {
+        puts $handle "$time 1e-11 $time 1e-6 $time 1e-6 $time 1e-6"
     }
     close $handle
     set handle [open [file join $folder startup_zero.final] w]
     puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
     close $handle
 } -body {
-    set output [exec tclsh $figures startup_zero $folder]
-    regexp {t_us = ([0-9.e+-]+)} $output -> value
-    near $value [expr {1e3 * log(20.0)}] 1e-2
+    catch {exec tclsh $figures startup_zero $folder}
 } -result 1
 
-test startup-zero-stuck {a channel that never starts fails} -setup {
-    set folder [makeDirectory startup_zero_stuck]
-    set handle [open [file join $folder startup_zero.dat] w]
-    foreach time {0 1e-3 2e-3} {
-        puts $handle "$time 1e-11 $time 1e-6 $time 1e-6 $time 1e-6"
-    }
-    close $handle
+test startup-zero-missing {a run without the second start fails} -setup {
+    set folder [makeDirectory startup_zero_short]
+    write_start [file join $folder startup_zero.dat] 1e-3
     set handle [open [file join $folder startup_zero.final] w]
     puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
     close $handle

@@ -114,7 +114,7 @@ C {devices/capa.sym} 200 300 0 0 {name=CW1 m=1 value=50f footprint=1206 device="
 C {devices/lab_pin.sym} 200 270 0 1 {name=l63 lab=OUT}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l64 lab=VSS}
 T {output route to the next stage, wire estimate} 240 290 0 0 0.2 0.2 {}
-T {drain neutralizer: N = XO + (CA/C2) (XO - G), so CN returns the charge that the gate-drain capacitance of Mout draws from XO} 3100 -560 0 0 0.25 0.25 {}
+T {drain neutralizer: N follows XO + (CA/C2) (XO - G), so CN carries the charge that the capacitance from XO to G needs and it stays out of the output} 3100 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -150 0 0 {name=MNA L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -180 0 1 {name=l_MNA_d lab=DA}
 C {devices/lab_pin.sym} 3080 -150 0 0 {name=l_MNA_g lab=XO}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 4320 -430 0 1 {name=l_MRA_d lab=N}
 C {devices/lab_pin.sym} 4280 -400 0 0 {name=l_MRA_g lab=MID}
 C {devices/lab_pin.sym} 4320 -370 0 1 {name=l_MRA_s lab=MID}
 C {devices/lab_pin.sym} 4320 -400 0 1 {name=l_MRA_b lab=N}
-T {back-to-back diodes: above a gigaohm near zero, and conducting once N and SUM part by more than a threshold} 4360 -410 0 0 0.2 0.2 {}
+T {back-to-back diodes set the DC level of SUM; far above a gigaohm, so that the charge on CN returns too slowly to reach the outputs} 4360 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -150 0 0 {name=MRB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -180 0 1 {name=l_MRB_d lab=SUM}
 C {devices/lab_pin.sym} 4280 -150 0 0 {name=l_MRB_g lab=MID}
@@ -160,7 +160,7 @@ T {matched to MRA} 4360 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=22.25 L=22.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -430 0 0 {name=l_CN_t lab=N}
 C {devices/lab_pin.sym} 4900 -370 0 0 {name=l_CN_b lab=XO}
-T {1 pF, so that CN CA / C2 is 4 pF of the 5 pF on XO; the MIM corners move the falling outputs by 0.5 us, 0.05 pF by 0.15 us} 4960 -410 0 0 0.2 0.2 {}
+T {1 pF, so that CN CA / C2 cancels 4 of the 5 pF from XO to G; 0.05 pF more overdrains XO at ss, 0 C, where the MIM is high} 4960 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -180 0 0 {name=l_C2_t lab=N}
 C {devices/lab_pin.sym} 4900 -120 0 0 {name=l_C2_b lab=SUM}
@@ -169,7 +169,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 100 0 0 {name=CA W=22 L=22 MF=1 model=cap
 C {devices/lab_pin.sym} 4900 70 0 0 {name=l_CA_t lab=G}
 C {devices/lab_pin.sym} 4900 130 0 0 {name=l_CA_b lab=SUM}
 T {four times C2, so N moves four times as far as XO - G} 4960 90 0 0 0.2 0.2 {}
-T {start-up: a regulator tail only while the output cascode carries no current; a pull-down on RO put its junction leakage into the regulator balance} 3100 380 0 0 0.25 0.25 {}
+T {start-up: a regulator tail, capped near 10 nA by MLIM, only while the output cascode carries no current; an uncapped pull-down collapsed XO and a pull-down on RO upset the regulator balance with its junction leakage} 3100 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 750 0 0 {name=MSB1 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 720 0 1 {name=l_MSB1_d lab=SB}
 C {devices/lab_pin.sym} 3080 750 0 0 {name=l_MSB1_g lab=VBN}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 3720 780 0 1 {name=l_MSS_s lab=VSS}
 C {devices/lab_pin.sym} 3720 750 0 1 {name=l_MSS_b lab=VSS}
 T {half of M1: the smallest channel, 0.33 nA, sinks nearly four times the pull-up and holds DEAD near VSS} 3760 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 750 0 0 {name=MSU L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4320 720 0 1 {name=l_MSU_d lab=tail}
+C {devices/lab_pin.sym} 4320 720 0 1 {name=l_MSU_d lab=limit}
 C {devices/lab_pin.sym} 4280 750 0 0 {name=l_MSU_g lab=DEAD}
 C {devices/lab_pin.sym} 4320 780 0 1 {name=l_MSU_s lab=START}
 C {devices/lab_pin.sym} 4320 750 0 1 {name=l_MSU_b lab=VSS}

@@ -135,11 +135,24 @@ switch -- $bench {
             emit gate_1mv_us [expr {1e6 * $recovery}]
         }
     }
-    startup - startup_zero {
-        lassign [measure::read_wrdata [data $bench.dat] 4] times waves
-        set start [lindex [measure::read_rows [data $bench.final] start 1] 0 0]
-        set finals [lindex [measure::read_rows [data $bench.final] final 4] 0]
+    startup {
+        lassign [measure::read_wrdata [data startup.dat] 4] times waves
+        set start [lindex [measure::read_rows [data startup.final] start 1] 0 0]
+        set finals [lindex [measure::read_rows [data startup.final] final 4] 0]
         emit t_us [expr {1e6 * [measure::settle_time $times $waves $start 0.05 $finals]}]
+    }
+    startup_zero {
+        # every cascode held off, then the two smallest channels alone
+        set start [lindex [measure::read_rows [data startup_zero.final] start 1] 0 0]
+        set finals [lindex [measure::read_rows [data startup_zero.final] final 4] 0]
+        set slowest 0.0
+        foreach file {startup_zero.dat startup_zero.low} name {t_every_us t_low_us} {
+            lassign [measure::read_wrdata [data $file] 4] times waves
+            set time [measure::settle_time $times $waves $start 0.05 $finals]
+            emit $name [expr {1e6 * $time}]
+            set slowest [expr {max($slowest, $time)}]
+        }
+        emit t_us [expr {1e6 * $slowest}]
     }
     power {
         # one supply column per block group, the total is the row
