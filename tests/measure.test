@@ -273,6 +273,80 @@ test settle-figure-short {a final file without the step down fails} -setup {
     catch {exec tclsh $figures settle $folder}
 } -result 1
 
+test largest-known {largest magnitude of either sign, in either order} -body {
+    set low {{1e-13 -3e-13 0 0}}
+    set high {{2e-13 0 0 1e-14}}
+    list [near [measure::largest_magnitude [concat $low $high]] 3e-13 1e-9] \
+         [near [measure::largest_magnitude [concat $high $low]] 3e-13 1e-9] \
+         [near [measure::largest_magnitude $high] 2e-13 1e-9]
+} -result {1 1 1}
+
+test largest-empty {no values fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {no values*}
+
+# A start from zero: every output rises to its final value
+proc write_start {path slow} {
+    set handle [open $path w]
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 2e-6}]
+        set low [expr {1e-9 * (1.0 - exp(-$time / $slow))}]
+        set high [expr {1e-6 * (1.0 - exp(-$time / 2e-4))}]
+        puts $handle "$time $low $time $high $time $high $time $high"
+    }
+    close $handle
+}
+
+test startup-zero-figure {the slower of the two held-off starts, in either order} -setup {
+    set first [makeDirectory startup_zero_case]
+    write_start [file join $first startup_zero.dat] 1e-3
+    write_start [file join $first startup_zero.low] 5e-4
+    set second [makeDirectory startup_zero_swapped]
+    write_start [file join $second startup_zero.dat] 5e-4
+    write_start [file join $second startup_zero.low] 1e-3
+    foreach folder [list $first $second] {
+        set handle [open [file join $folder startup_zero.final] w]
+        puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+        close $handle
+    }
+} -body {
+    set result {}
+    foreach folder [list $first $second] {
+        set output [exec tclsh $figures startup_zero $folder]
+        foreach name {t_us t_every_us t_low_us} {
+            regexp "$name = (\[0-9.e+-\]+)" $output -> figure($name)
+        }
+        lappend result [near $figure(t_us) [expr {1e3 * log(20.0)}] 1e-2]
+    }
+    lappend result [near $figure(t_every_us) [expr {5e2 * log(20.0)}] 1e-2] \
+        [near $figure(t_low_us) [expr {1e3 * log(20.0)}] 1e-2]
+} -result {1 1 1 1}
+
+test startup-zero-stuck {a channel that never starts fails} -setup {
+    set folder [makeDirectory startup_zero_stuck]
+    write_start [file join $folder startup_zero.dat] 1e-3
+    set handle [open [file join $folder startup_zero.low] w]
+    foreach time {0 1e-3 2e-3} {
+        puts $handle "$time 1e-11 $time 1e-6 $time 1e-6 $time 1e-6"
+    }
+    close $handle
+    set handle [open [file join $folder startup_zero.final] w]
+    puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+    close $handle
+} -body {
+    catch {exec tclsh $figures startup_zero $folder}
+} -result 1
+
+test startup-zero-missing {a run without the second start fails} -setup {
+    set folder [makeDirectory startup_zero_short]
+    write_start [file join $folder startup_zero.dat] 1e-3
+    set handle [open [file join $folder startup_zero.final] w]
+    puts $handle "start 0\nfinal 1e-9 1e-6 1e-6 1e-6"
+    close $handle
+} -body {
+    catch {exec tclsh $figures startup_zero $folder}
+} -result 1
+
 test power-figure {block powers add up to the total} -setup {
     set folder [makeDirectory power_case]
     set handle [open [file join $folder power.dat] w]
@@ -562,6 +636,32 @@ test figures-share {share figure from a case folder} -body {
     set output [exec tclsh $figures share [file join $cases share]]
     regexp {err_pct = ([0-9.e+-]+)} $output -> value
     near $value 2.0 1e-4
+} -result 1
+
+test figures-start-path {largest start-up path current in pA} -body {
+    set output [exec tclsh $figures share [file join $cases share]]
+    regexp {start_path_pa = ([0-9.e+-]+)} $output -> value
+    near $value 0.4 1e-6
+} -result 1
+
+test figures-start-path-missing {a share file without start-up rows fails} -setup {
+    set folder [makeDirectory share_without_start]
+    set handle [open [file join $folder share.dat] w]
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    close $handle
+} -body {
+    catch {exec tclsh $figures share $folder}
+} -result 1
+
+test figures-start-path-short {one start-up row for two patterns fails} -setup {
+    set folder [makeDirectory share_short_start]
+    set handle [open [file join $folder share.dat] w]
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    puts $handle "start 0 0 0 1e-13"
+    puts $handle "point 1e-9 1e-9 1e-9 1e-9 2.5e-7 2.5e-7 2.5e-7 2.5e-7"
+    close $handle
+} -body {
+    catch {exec tclsh $figures share $folder}
 } -result 1
 
 test figures-offsets {largest offset of either sign} -body {

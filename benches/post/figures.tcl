@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|startup_zero|power|loop \[folder\]"
     exit 2
 }
 
@@ -36,6 +36,14 @@ switch -- $bench {
     share - share_low - core {
         set rows [measure::read_rows [data share.dat] point 8]
         emit err_pct [measure::share_error $rows]
+        if {$bench eq "share"} {
+            # start-up path current of each channel at every pattern
+            set paths [measure::read_rows [data share.dat] start 4]
+            if {[llength $paths] != [llength $rows]} {
+                error "share: [llength $paths] start-up rows for [llength $rows] patterns"
+            }
+            emit start_path_pa [expr {1e12 * [measure::largest_magnitude $paths]}]
+        }
         if {$bench eq "share_low"} {
             set headroom [measure::read_rows [data share.dat] headroom 1]
             emit vdd_vc_min_v [tcl::mathfunc::min {*}[concat {*}$headroom]]
@@ -128,10 +136,23 @@ switch -- $bench {
         }
     }
     startup {
-        lassign [measure::read_wrdata [data $bench.dat] 4] times waves
-        set start [lindex [measure::read_rows [data $bench.final] start 1] 0 0]
-        set finals [lindex [measure::read_rows [data $bench.final] final 4] 0]
+        lassign [measure::read_wrdata [data startup.dat] 4] times waves
+        set start [lindex [measure::read_rows [data startup.final] start 1] 0 0]
+        set finals [lindex [measure::read_rows [data startup.final] final 4] 0]
         emit t_us [expr {1e6 * [measure::settle_time $times $waves $start 0.05 $finals]}]
+    }
+    startup_zero {
+        # every cascode held off, then the two smallest channels alone
+        set start [lindex [measure::read_rows [data startup_zero.final] start 1] 0 0]
+        set finals [lindex [measure::read_rows [data startup_zero.final] final 4] 0]
+        set slowest 0.0
+        foreach file {startup_zero.dat startup_zero.low} name {t_every_us t_low_us} {
+            lassign [measure::read_wrdata [data $file] 4] times waves
+            set time [measure::settle_time $times $waves $start 0.05 $finals]
+            emit $name [expr {1e6 * $time}]
+            set slowest [expr {max($slowest, $time)}]
+        }
+        emit t_us [expr {1e6 * $slowest}]
     }
     power {
         # one supply column per block group, the total is the row
