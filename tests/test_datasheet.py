@@ -438,38 +438,25 @@ class Dynamics(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertRegex(text, r"Step back, 250 to 25 nA \(us\)\s+not in this run")
 
-    # Rows that other work adds: found through the configuration
+    # Rows of the zero-current start, found through the configuration
     def test_startup_rows_when_present(self):
-        original = datasheet.load_configuration
-
-        def configuration(name):
-            loaded = original(name)
-            if name == "chunorm":
-                loaded["specs"] = loaded["specs"] + [
-                    {"name": "startup_zero", "figure": "startup_zero.t_us", "max": 5000,
-                     "unit": "us", "origin": "project"},
-                    {"name": "start_path_share", "figure": "share.start_path_max_pa", "max": 100,
-                     "unit": "pA", "origin": "project"}]
-            return loaded
-
         with tempfile.TemporaryDirectory() as folder:
             run = copy_run(folder)
             for bench, corner, line in [("startup_zero", "tt", "t_us = 3210"),
                                         ("startup_zero", "ff_hot", "t_us = 2460"),
-                                        ("share", "tt", "start_path_max_pa = 42")]:
+                                        ("share", "tt", "start_path_pa = 42")]:
                 bench_folder = os.path.join(run, "chunorm", "spec", bench, corner)
                 os.makedirs(bench_folder, exist_ok=True)
                 with open(os.path.join(bench_folder, "post.log"), "a") as handle:
                     handle.write(line + "\n")
             shutil.copy(os.path.join(CASES, "share", "share.dat"),
                         os.path.join(run, "chunorm", "spec", "share", "tt"))
-            with mock.patch.object(datasheet, "load_configuration", configuration):
-                code, text, _ = generate(run, RECORDS)
+            code, text, _ = generate(run, RECORDS)
         self.assertEqual(code, 0)
         dynamics = section(text, 7)
         self.assertRegex(dynamics, r"Start-up from zero current \(ms\)\s+3\.21\s+not in this run\s+2\.46")
-        self.assertRegex(dynamics, r"Largest current, start_path_max_pa \(pA\)\s+42\.0\s")
-        self.assertIn("(row start_path_share)", dynamics)
+        self.assertRegex(dynamics, r"Largest current, start_path_pa \(pA\)\s+42\.0\s")
+        self.assertIn("(row start_path)", dynamics)
         self.assertNotIn("The start-up path current is not in this run.", dynamics)
         self.assertRegex(text, r"startup_zero\s+at most 5000 us")
 
