@@ -9,7 +9,6 @@ import shutil
 import sys
 import tempfile
 import unittest
-from unittest import mock
 
 import numpy
 
