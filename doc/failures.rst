@@ -358,3 +358,22 @@ extracted core and schematic blocks), so the merged netlist is the
 nearer one, and its
 figures are the ones reported. signoff/core.toml still simulates
 Magic's own netlist, where the per-finger gmin remains.
+
+24. Model dynamics first cuts
+=============================
+
+The model bench met these while the model gained its gate-line, VC and
+drain-node lags (``signoff sim signoff/chunorm.toml model``, extracted
+core, schematic blocks):
+
+- OpenVAF refused a variable named ``floor``, a reserved word. It was
+  renamed.
+- With VC as a state solved from ``weights s = 1``, the operating point
+  failed in both gmin and source stepping with NaN currents. From the
+  zero starting guess the first Newton step set s near 5e8, which drove
+  the output loads to NaN. The state is now the drawn current over Itot,
+  which settles to 1, so every static equation is linear in its node.
+- The drain lag taken from the -3 dB point of OUT against VC (0.40 pC)
+  made the model's step up settle in 22.9 us against 17.9 us on the
+  transistors, a gap of 28%. That transfer is not first order. The lag
+  is now taken as a group delay (0.23 pC), and the gap fell to 10%.
