@@ -124,7 +124,7 @@ build/model/chunorm.osdi: model/chunorm.va
 	openvaf $< -o $@
 
 # The long sweeps run the model bench at each corner in turn, which
-# takes about 15 minutes a corner, so they stay out of CI.
+# takes 7 to 10 minutes a corner, so they stay out of CI.
 sweep-long: netlist layout merged model
 	tclsh benches/sweep_long.tcl
 

@@ -141,6 +141,31 @@ by 2 n UT ln 3000 over that range. In ``benches/blocks/mirror.sp``
 to 1 uA, and Y at 1 uA is 0.553 to 0.626 V. About 0.3 points of the
 0.33 nA error is gbmin on MC2's drain.
 
+Each mirror cell also holds a drain neutralizer and a start-up path.
+The neutralizer keeps the charge of the output device's drain node XO
+out of the output when VC moves. The capacitance from XO to the gate
+line is about 5 pF (the output device's overlap and the drawn wiring).
+A small amplifier (nfet pair 2/1 with its input on XO, pfet load 2/2,
+tail 6/8 from VBN at about 400 nA) drives node N to
+XO + (CA / C2) (XO - G), with CA 1 pF and C2 0.25 pF, and a 1 pF MIM
+capacitor CN from N to XO then supplies four of those 5 pF. XO still
+tracks VC, so the output device's drain junction in the VC well stays
+bootstrapped. Back-to-back pfet diodes set the amplifier's DC level
+through far more than a gigaohm, so no DC current reaches XO. The four
+neutralizers draw 2.8 uW at tt.
+
+The start-up path gives the output regulator a tail only while its
+channel carries no current, which removes the state in which a channel
+whose output cascode is off has no regulator tail and stays off. About
+45 pA from four long pfets in series pull a node DEAD up. A detector,
+half of the mirror's M1 on the mirror input, holds DEAD near VSS from
+0.33 nA up. While DEAD is high, an nfet sinks from the regulator's tail
+behind its 10 nA clamp, so the kick is capped. The share bench reads
+the path's current at every pattern through zero-volt sources in the
+top netlist (row start_path), and the bench ``startup_zero`` starts the
+whole circuit once with every output cascode held off and once with
+the two smallest channels held off (row startup_zero).
+
 5. Drawn core and Itot source
 =============================
 
@@ -226,20 +251,19 @@ source extracted and the other blocks as schematics.
 ================================  ===========  ===========  ===========
 Figure                            tt           ss_cold      ff_hot
 ================================  ===========  ===========  ===========
-Settling, 25 to 250 nA            17.9 us      15.8 us      21.5 us
-Falling outputs alone             17.9 us      15.8 us      21.5 us
-Step back, 250 to 25 nA           54.5 us      48.1 us      66.2 us
-Start-up                          3.86 ms      2.73 ms      4.72 ms
+Settling, 25 to 250 nA            22.3 us      21.7 us      18.1 us
+Falling outputs alone             22.3 us      21.7 us      16.6 us
+Stepped output alone              15.8 us      14.8 us      18.1 us
+Step back, 250 to 25 nA           54.0 us      47.8 us      65.7 us
+Isolating bench (settling_core)   6.7 us       5.7 us       8.4 us
+Start-up                          3.08 ms      3.07 ms      2.62 ms
+Start-up from zero current        2.91 ms      3.71 ms      3.42 ms
 Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
-Recovery in the steps bench       7.51 ms      7.63 ms      9.42 ms
+Recovery in the steps bench       7.21 ms      7.13 ms      5.38 ms
 ================================  ===========  ===========  ===========
 
-The falling outputs set the settling time at every corner. Their
-drains are held relative to VC, and VC itself moves in the step, so
-each falling output still moves about 7 pF of drain node through its
-own current. The gate-line loop adds its overshoot on the stepped
-output. Settling is the one binding row that stays missed (failures,
-entries 16, 18 and 20).
+Settling is the one binding row that stays missed. Section 9 gives
+its mechanisms, and failures entries 16, 18, 20 and 25 the attempts.
 
 The power bench feeds each block group from its own supply port of
 ``chunorm_open``. The table below gives the power at tt with every
@@ -250,14 +274,15 @@ Block                        Power
 ===========================  ========
 Bias, Itot and rail          15.9 uW
 Four conveyors               31.1 uW
-Four mirrors, regulators     0.4 uW
+Four mirror cells            3.2 uW
 RSSI buffer                  5.0 uW
-Total                        52.4 uW
+Total                        55.3 uW
 ===========================  ========
 
-The mismatch run (``make mc SEED=7``, 30 samples, extracted core with
-its fingers merged) gives a share sigma of 1.17 to 1.50% over the four
-outputs.
+The four mirror cells hold the mirrors, their output regulators, the
+drain neutralizers (2.8 uW) and the start-up paths. The mismatch run
+(sign-off run, 30 samples, seed fixed, extracted core with its fingers
+merged) gives a share sigma of 1.24 to 1.48% over the four outputs.
 
 8. Behavioural model
 ====================
@@ -319,8 +344,7 @@ two spreads only and missed the row (failures, entry 22).
 The figures below come from the model bench of the sign-off run
 (``signoff run signoff/chunorm.toml``) at tt, with the core (fingers
 merged) and the Itot source extracted and the other blocks as
-schematics. doc/datasheet.rst gives the other corners from the long
-sweep's records.
+schematics. The bench runs at tt only, where its rows are.
 
 ==========================  ==============
 Figure                      tt
@@ -329,13 +353,20 @@ Itot                        1001.1 nA
 delta_1 to delta_4          0.00%
 Ioff                        0 pA
 alpha0                      1.00023
-alpha1                      0.00274
+alpha1                      0.00273
 n                           1.472
 VR0                         1.1677 V
-tau                         0.82 us
+qgate                       0.527 pC
+tauvc                       3.12 us
+qdrain                      0.107 pC
 Transistor share error      2.96%
-Model share error           3.04%
+Model share error           3.03%
 Gap (model_agreement)       0.81 points
+Settling up, transistors    22.3 us
+Settling up, model          17.2 us
+Settling down, transistors  54.7 us
+Settling down, model        54.8 us
+Settle gap                  22.7%
 ==========================  ==============
 
 With one unit of Mout2 strapped out (the planted fault of
@@ -344,13 +375,139 @@ other offsets +2.13%, a transistor share error of 11.7%, and a gap of
 0.89 points (``signoff sim`` of the patched copy, Magic's netlist).
 
 The offsets read zero because the drawn core is common centroid and the
-corners carry no mismatch. The tau of 0.82 us is the small-signal lag
-at the settled point. Large steps take longer, because the gate-line
-loop slews and the falling outputs discharge their drain nodes, so the
-model does not reproduce the settling row.
+corners carry no mismatch. The settle gap is the worst relative
+difference of the 5% settling times of model and transistors over the
+step up and the step back (row model_settle_gap, at most 25% at tt).
+The model settles the step up sooner than the transistors. Its
+gate-line lag is first order in the log of the current, while the
+transistors' gate-line loop overshoots (OUT4 peaks near 940 nA against
+769 nA in the settle bench at tt). Before the drain neutralizer
+the same bench read a gap of 10.1% (``signoff sim``, extracted core,
+schematic blocks), with qdrain at 0.23 pC.
 
 The RSSI slope measured on the transistors at tt (rssi bench at 0, 27
 and 70 C, sign-off run, extracted core and schematic blocks) is -79.4,
 -87.1 and -99.3 mV per decade. It is proportional
 to absolute temperature within 0.3%, which gives a drift of
 -0.29 mV per decade per kelvin at an n of 1.46.
+
+9. Settling
+===========
+
+The settling row steps IN4 from 25 to 250 nA with the other inputs at
+25 nA. VC falls by n UT ln 3.25, about 44 mV, the three falling outputs
+go from 250 to 77 nA and the stepped output from 250 to 769 nA. Three
+mechanisms set the time: VC's own time constant, the charge of each
+output device's drain node XO, and the gate-line loop.
+
+The isolating bench ``settle_core`` separates them. At the step, gate
+line 4 is handed from its conveyor to an ideal source at the level of
+its settled operating point, found in the same deck, through two
+switches of the testbench. What is left is the core, VC, the drain
+nodes and the mirrors. Zero-volt sources between the core and the
+mirrors give the core's own output currents. The table below gives the
+bench before and after the output-drain neutralizer (section 4), from
+``signoff sim signoff/chunorm.toml settle_core`` with the core
+extracted and the other blocks as schematics.
+
+=============================  =================  =================
+Figure (tt, ss_cold, ff_hot)   Before             After
+=============================  =================  =================
+Falling outputs                13.7, 12.9, 15.0   6.7, 5.7, 8.4
+Stepped output                 6.9, 6.2, 8.1      5.8, 5.1, 7.1
+Core current, falling          13.2, 12.4, 14.5   6.1, 5.1, 7.7
+Core current, stepped          6.8, 6.2, 8.0      5.8, 5.0, 7.0
+Quiet gate-line kick (mV)      61, 54, 71         61, 54, 71
+Quiet lines within 1 mV        23.7, 31.0, 10.6   24.8, 31.1, 8.1
+=============================  =================  =================
+
+All times are in microseconds to 5%. The kick is measured at the
+hand-over itself, where gate line 4 jumps to its final level within
+10 ns and VC and the quiet gate lines follow it through the output
+devices' gate capacitance, so it is larger than in the whole circuit.
+The row settling_core holds this bench to the 10 us of the settling
+row at every corner.
+
+Before the neutralizer a falling output carried the charge of its
+drain node beside the device's own current. XO tracks VC through its
+regulator, so about 7 pF had to fall by 44 mV, and that charge could
+only leave through the output cascode into the output. The falling
+outputs then reached 5% only at about 4.1 tau_VC, and the rest of
+XO's charge decayed at C n UT / I, about 3.6 us at 77 nA. Holding XO
+still instead would unbootstrap the output devices' drain junctions,
+which sit in the VC well, and doubles tau_VC. The neutralizer keeps
+XO tracking VC and supplies the charge from its own capacitor, so the
+falling outputs now settle within 0.9 us of the stepped one.
+
+The capacitance on VC was read at the settled point of the step (block
+bench ``benches/blocks/vc_cap.sp`` at tt for the devices, with the
+schematic core, and the extracted core's wiring capacitors). The table
+below gives it by part.
+
+===============================================  ===========  ==========
+Part                                             Capacitance  Loads VC
+===============================================  ===========  ==========
+Output devices, gate to source and well (four)   69.9 pF      yes
+VC well to substrate (extracted)                 6.8 pF       yes
+Gate-line wiring over the VC well (extracted)    2.6 pF       yes
+Buffer input, bias follower, Itot drain          below 0.2 pF yes
+XO wiring to VC (extracted, four)                6.9 pF       no, XO tracks VC
+Output drain junctions (card, zero bias, four)   14.5 pF      no, XO tracks VC
+===============================================  ===========  ==========
+
+The output devices' gate capacitance is cgg less the overlap to the
+drain (Cgdo W, 1.1 pF a device) from the simulator at 77 and 769 nA.
+The VC well is the one that holds the output devices, and the
+gate-line wiring is the poly and local interconnect of each finger's
+gate beside its source stripes, so neither can be cut by the layout
+script without changing the device. The part that is not the output
+devices' own is 9.5 pF, 12% of the total. The step decays with an
+effective time constant of 2.2 us at tt, shorter than the 3.1 us that
+the full 79 pF gives against Itot / (n UT), because the quiet gate
+lines follow VC part of the way through their followers, and the
+model bench's small-signal VC lag reads 3.1 us at tt.
+
+The stepped output on the isolating bench, 5.8, 5.1 and 7.1 us, is the
+floor that the device size sets. On the whole circuit the gate-line
+loop adds its own lag. The settle bench (sign-off run) reads:
+
+=============================  =================  =================
+Figure (tt, ss_cold, ff_hot)   Before             After
+=============================  =================  =================
+Every output                   17.9, 15.8, 21.5   22.3, 21.7, 18.1
+Falling outputs                17.9, 15.8, 21.5   22.3, 21.7, 16.6
+Stepped output                 16.2, 15.2, 18.4   15.8, 14.8, 18.1
+Step back, 250 to 25 nA        54.4, 48.1, 66.2   54.0, 47.8, 65.7
+=============================  =================  =================
+
+The ff, 70 C, 1.62 V crossing, which has the ff_hot time constants
+with the least headroom, was run once on both benches (``signoff sim``
+at ff_hot with the supply at 1.62 V). The table below gives it.
+
+=========================  =================  =================
+Figure                     Before             After
+=========================  =================  =================
+settle_core, falling       15.3 us            8.5 us
+settle_core, stepped       8.2 us             7.1 us
+settle, every output       21.8 us            18.4 us
+settle, falling            21.8 us            16.9 us
+settle, stepped            18.8 us            18.4 us
+settle, step back          67.6 us            67.2 us
+=========================  =================  =================
+
+The crossing behaves as ff_hot does, within 0.3 us, so the headroom
+at 1.62 V does not enter the settling.
+
+On the whole circuit gate line 4 settles through its own loop, whose
+crossover is about 0.25 Mrad/s at 250 nA and which overshoots. VC
+follows the stepped channel's current, and every falling output
+follows VC, so the falling outputs, at 77 nA, see the same error as a
+larger fraction of their level than the stepped output does. The
+gate-line loop therefore costs 15.6, 16.0 and 9.7 us on the falling
+outputs and 10.0, 9.7 and 11.0 us on the stepped output at tt,
+ss_cold and ff_hot, against the 2.6, 3.3 and 1.4 us that the settling
+row leaves it. The neutralizer made the whole-circuit figure 4.4 and
+5.9 us longer at tt and ss_cold and 3.4 us shorter at ff_hot. The
+isolating bench shows the drains themselves settling faster at every
+corner, so the longer figures come from how the falling outputs meet
+the loop's overshoot, which was not analysed further.

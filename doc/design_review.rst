@@ -390,3 +390,86 @@ changes were checked case by case in the same way.
      - serious
      - The share bench gains (50, 1, 1, 1) and (1, 1, 50, 1) nA, so share_typ, share_corners, core_share_typ and the model's agreement hold the worst case found. No change to the circuit: it meets the limit there.
      - share_typ at tt with the two patterns: 2.96% (sign-off run); core_share_typ 2.61%; ngspice run of the share deck at (1, 1, x, 1) nA for x from 25 to 63 nA: 2.76 to 2.96%.
+
+9. Review of revision 3
+=======================
+
+Revision 3 of the architecture measured the settling floor with the
+isolating bench and was read by a reviewer who had no part in it. The
+findings F1 to F5 and the closing of E4 and M4 are below, with the run
+that covers each. Figures are from the sign-off run of this revision
+(``signoff run signoff/chunorm.toml``, extracted core, schematic
+blocks) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - F1
+     - Falling channels of the 25 to 250 nA step: XO tracks VC, and its 0.31 pC (7 pF, 44 mV) leaves through the output cascode into the output, so the falling outputs reach 5% at about 4.1 tau_VC. Driving the cascode gate from VC only makes XO overshoot.
+     - serious
+     - XO keeps tracking VC, and a drain neutralizer in the mirror cell drives a capacitor onto XO that carries the charge of XO's capacitance to the gate line, so it stays out of the output (design notes, sections 4 and 9).
+     - settle_core at every corner (row settling_core): falling outputs 6.7, 5.7 and 8.4 us against 13.7, 12.9 and 15.0 us before, stepped output 5.8, 5.1 and 7.1 us, met.
+   * - F2
+     - The gate-line target of 0.9 Mrad/s at 250 nA, and Min's drain pole, which scales with current like the crossover, so a gain schedule leaves it at 0.5 to 0.9 times the crossover below the knee.
+     - serious
+     - Not built in this revision. A gain schedule with a copy of Min on the driver output and a sense of XI in the driver was designed on the block and did not reach a design that keeps every row (failures, entry 25).
+     - loop_conveyor at every decade and corner: crossover 0.10 Mrad/s at 100 nA and 0.64 to 0.73 Mrad/s at 1 uA, margin 54.0 degrees or more, met. settling missed (pending).
+   * - F3
+     - The sign-off settling figures were the falling outputs' times, and the loop's cost fell on them.
+     - serious
+     - The settle bench prints the falling outputs, the stepped output and the step back apart, and the isolating bench gives each floor.
+     - settle at every corner: falling 22.3, 21.7 and 16.6 us, stepped 15.8, 14.8 and 18.1 us, step back 54.0, 47.8 and 65.7 us.
+   * - F4
+     - ff_hot: the VC floor on the isolating bench leaves no room for the loop, and the ff, 70 C, 1.62 V crossing was never run on the settle bench.
+     - serious
+     - The capacitance on VC is broken down (design notes, section 9). Its non-device part is 9.5 pF of about 79 pF, the VC well and the gate fingers' own wiring, which the layout script cannot cut without changing the device. The crossing was run on both benches.
+     - vc_cap block bench at tt; settle_core and settle at ff, 70 C, 1.62 V (design notes, section 9).
+   * - F5
+     - A follower bias that grows with the channel current costs about 10 uA a follower at 1 uA, 106 uW at the power row's condition.
+     - serious
+     - Not used. The followers stay at 2.5 uA.
+     - power at tt: 55.3 uW (bias 15.9, conveyors 31.1, mirrors with regulators and neutralizers 3.2, buffer 5.0 uW), met.
+   * - E4
+     - Zero-current state of the output regulator, whose tail is a copy of Y.
+     - serious
+     - Closed. A start-up path in the mirror cell gives the regulator a tail, capped by its clamp, only while the output cascode carries no current. A detector on the mirror input, sized so that the smallest channel of 0.33 nA holds it off, switches it.
+     - startup_zero at every corner, from every output cascode held off and then from the two smallest channels held off: 2.9, 3.7 and 3.4 ms, met. start_path (share bench, every pattern): largest 0.022, 0.0019 and 0.40 pA, met against 1 pA.
+   * - M4
+     - The model's single tau (0.82 us) was the small-signal lag at the settled point, while the transistors settle in 17.9 us.
+     - minor
+     - Closed. The model has a gate-line lag of qgate / I, VC's lag and a drain-node lag of qdrain / Iout, each taken from transistor AC runs by the model bench, which also runs the settle step on both.
+     - model_settle_gap at tt: 22.7%, met against 25%. model_agreement at tt: 0.81 points, met.
+
+These cases were found while building this revision and are kept with
+their covering runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - N1
+     - The isolating bench printed its figures under ``signoff sim``, but the sign-off run left it out, because no row used its figures.
+     - moderate
+     - Row settling_core holds the isolating bench to the 10 us of the settling row at every corner.
+     - settling_core: 6.7, 5.7 and 8.4 us, met; 8.5 us at ff, 70 C, 1.62 V (``signoff sim``).
+   * - N2
+     - With the drains neutralized, the whole circuit's settle bench read 22.3 and 21.7 us at tt and ss_cold against 17.9 and 15.8 us before. The falling outputs now follow VC's overshoot from the stepped channel's gate-line loop and XO's sag behind its slow regulator.
+     - serious
+     - None that keeps the isolating bench's gain. Three regulator capacitors were tried (failures, entry 25). The cost sits in the gate-line loop (F2).
+     - settle and settle_core at every corner (design notes, section 9).
+   * - N3
+     - ff, 70 C, 1.62 V, mirror at 0.33 nA: the mirror's input-side cascode MC1 has 57 mV of VSD against the 4 UT + 50 mV (about 168 mV) of the plan's headroom table. The cell before this revision reads the same 57.3 mV.
+     - minor
+     - None yet. The copy error there is 0.58% (design notes, section 6), and the share rows hold at every corner, so it is listed in signoff/pending as a budget miss.
+     - ``benches/blocks/mirror.sp`` at ff, 70 C, 1.62 V; share_corners at ff_hot: 2.05%.

@@ -377,3 +377,66 @@ core, schematic blocks):
   made the model's step up settle in 22.9 us against 17.9 us on the
   transistors, a gap of 28%. That transfer is not first order. The lag
   is now taken as a group delay (0.23 pC), and the gap fell to 10%.
+
+25. Settling with the output drains neutralized
+===============================================
+
+The drain neutralizer (design notes, section 4) brought the isolating
+bench's falling outputs from 13.7, 12.9 and 15.0 us to 6.7, 5.7 and
+8.4 us, but the whole circuit's settle bench went from 17.9 to 22.3 us
+at tt and from 15.8 to 21.7 us at ss_cold, and from 21.5 to 18.1 us at
+ff_hot (``signoff sim`` and the sign-off run, extracted core,
+schematic blocks). The falling outputs now follow the output devices'
+current directly instead of lagging behind the charge of XO, and that
+exposes two slower things. VC overshoots by about 2.1 mV, about -5.5%
+in current, as the stepped channel's gate-line loop overshoots, and XO
+sags about 5.5 mV below its level because its regulator is slow. At
+tt the falling outputs dip to -7.1% at 38 us and come back inside 5%
+at 41.8 us after the step at 20 us. With an ideal neutralizer the dip
+is -4.7%. The attempts on the regulator, each on both benches at tt:
+
+- Regulator capacitor CR 19 x 19 um: dip -10.4%, isolating bench
+  15.4 us.
+- CR 33 x 33 um: dip -6.0%, isolating bench 6.69 us, still outside 5%.
+- CR 33 x 33 um with CN 21.5 x 21.5 um: dip -4.9%, but the isolating
+  bench read 7.43 us, past its 7.4 us target.
+
+The cell keeps CR 27 x 27 um and CN 22.25 x 22.25 um. The settling row
+stays missed, and its remaining cost is the gate-line loop (design
+notes, section 9).
+
+26. Output drain neutralizer and start-up path first cuts
+=========================================================
+
+The mirror cell met these while its drain neutralizer and start-up
+path were designed (whole circuit and ``benches/blocks/mirror.sp``,
+extracted core, schematic blocks):
+
+- A smaller regulator pair, for a smaller XO node, spread the drains.
+  MR 0.5/4 against MA 16/1 spread drain_levels to 15.7 mV, MR 0.42/1
+  against MA 53.8/1 spread XO by 19 mV over the channel currents and
+  MR 1/1 against MA 128/1 by 3.8 mV, against 0.6 mV with 2/1 and
+  256/1. The pair was kept.
+- A replica capacitor on a copy of VC, mirrored onto XO in both
+  directions, was not used. The mismatch between the two mirrors'
+  quiescent currents reaches the output, and with quiescent currents
+  small enough to avoid that the replica node is too slow.
+- The first start-up path, a pull-down on RO with a 0.2 nA pull-up,
+  fired in channels up to about 1 nA and collapsed XO (share error
+  9.5%, drain spread 748 mV). The pull-up is now about 45 pA from four
+  long devices in series, and the detector is half of M1.
+- A pull-down on RO, even when off, added about 1.2 pA of junction
+  gmin at RO and moved drain_levels from 0.59 to 1.37 mV. The path now
+  sinks from the regulator tail.
+- An uncapped tail sink collapsed XO after the release, and the 1 nA
+  channel took 5.5 ms. The path now sinks through the tail clamp
+  MLIM, and the channel takes 2.6 ms.
+- A 0.42/20 nfet in the path's bias failed the operating point at ss
+  (the card's negative Pclm, entry 21). It is 0.45/20.
+- A gate-biased nfet in place of the neutralizer's back-to-back diodes
+  turned on hard when N swung, because its gate was referred to
+  ground, and the falling output took 18 us.
+- The neutralizer's amplifier at 472 nA drew 3.37 uW in the four
+  cells. It runs at 396 nA, with CN retuned. A slower drive
+  over-drains XO, and at ss_cold with CN 22 um at 318 nA the falling
+  outputs undershot past -5%.

@@ -50,18 +50,18 @@ same run in full.
 |---|---|---|---|---|---|
 | share_typ | 3% at tt | 2.96% | | | met |
 | share_corners | 5% | 2.96% | 3.94% | 2.05% | met |
-| mismatch_out1 to 4 | sigma 3% | 1.17 to 1.50% | | | met |
+| mismatch_out1 to 4 | sigma 3% | 1.24 to 1.48% | | | met |
 | function_typ | 3% at tt | 2.90% | | | met |
 | function_corners | 5% | 2.90% | 3.82% | 2.01% | met |
 | rssi_linearity | 1 dB | 0.14 dB | 0.19 dB | 0.10 dB | met |
-| settling | 10 us | 17.9 us | 15.8 us | 21.5 us | missed |
+| settling | 10 us | 22.3 us | 21.7 us | 18.1 us | missed |
 | pm_buffer | 55 deg | 72.1 | 77.1 | 67.6 | met |
-| pm_conveyor | 45 deg | 56.7 | 56.7 | 54.5 | met |
+| pm_conveyor | 45 deg | 56.2 | 56.7 | 54.0 | met |
 | pm_rail | 45 deg | 61.8 | 66.7 | 56.0 | met |
-| startup | 5 ms | 3.86 ms | 2.73 ms | 4.72 ms | met |
-| power | 65 uW at tt | 52.4 uW | | | met |
+| startup | 5 ms | 3.08 ms | 3.07 ms | 2.62 ms | met |
+| power | 65 uW at tt | 55.3 uW | | | met |
 | model_agreement | 1.5 points at tt | 0.81 | | | met (model) |
-| share_300pA_hot (stretch, 70 C) | 5% | 5.9% | 5.3% | 6.6% | missed |
+| share_300pA_hot (stretch, 70 C) | 5% | 5.8% | 5.0% | 6.6% | missed |
 | rssi_wide (stretch) | 1 dB | 0.18 dB | 0.24 dB | 0.12 dB | met |
 
 share_typ holds with 0.04 points to spare. Its worst case, (1, 1, 50,
@@ -76,8 +76,12 @@ for the datasheet.
 | d_above_in (D above IN) | 0.32 V | 0.41 V | 0.46 V | 0.36 V | met |
 | rail_m1_saturated (VSD of M1) | 0.1 V | 1.12 V | 0.94 V | 1.30 V | met |
 | d_window (input cascode margin) | 0.1 V | 0.42 V | 0.19 V | 0.64 V | met |
-| pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 58.1 | 62.0 | 55.0 | met |
-| drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.30 mV | 8.9 mV | missed at ff_hot |
+| pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 66.2 | 70.4 | 61.2 | met |
+| drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.29 mV | 8.8 mV | missed at ff_hot |
+| settling_core (settle step, gate line 4 held at its final level) | 10 us | 6.7 us | 5.7 us | 8.4 us | met |
+| startup_zero (start from every output cascode off) | 5 ms | 2.91 ms | 3.71 ms | 3.42 ms | met |
+| start_path (start-up path current, every share pattern) | 1 pA | 0.022 pA | 0.002 pA | 0.40 pA | met |
+| model_settle_gap (model against transistors, settle step) | 25% at tt | 22.7% | | | met (model) |
 | share_offsets (systematic offset, inputs 100 nA) | 1% | 0.00% | 0.00% | 0.00% | met |
 | rssi_slope, rssi_slope_temps (tt at 0, 27, 70 C) | -120 to -60 mV | -79.4, -87.1, -99.3 | | | met |
 | share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.72%, 2.09% | | met |
@@ -91,17 +95,28 @@ drawn core takes 0.146 mm2 and the Itot source 0.0035 mm2, for
 
 The RSSI slope is -87.1 mV per decade at tt and drifts by -0.29 mV per
 decade per kelvin, proportional to absolute temperature. Power at tt
-splits into 15.9 uW of bias, 31.1 uW of conveyors, 0.4 uW of mirrors
-with their regulators and 5.0 uW of buffer. Settling is set by the
-falling outputs at every corner, and the step back from 250 to 25 nA
-takes 48 to 66 us. doc/failures.rst, entries 16, 18 and 20, gives the
-causes and the attempts.
+splits into 15.9 uW of bias, 31.1 uW of conveyors, 3.2 uW of mirrors
+with their regulators and drain neutralizers and 5.0 uW of buffer.
+
+Settling stays missed. With gate line 4 held at its final level from
+the step (row settling_core, the isolating bench) every output settles
+in 6.7, 5.7 and 8.4 us, because the mirror cell's drain neutralizer
+keeps the charge of each output device's drain out of its output. On
+the whole circuit the gate-line loop of the stepped channel, which
+crosses at about 0.25 Mrad/s at 250 nA, takes the falling outputs to
+22.3, 21.7 and 16.6 us and the stepped output to 15.8, 14.8 and
+18.1 us. The step back from 250 to 25 nA takes 48 to 66 us. Design
+notes, section 9, and doc/failures.rst, entries 16, 18, 20 and 25,
+give the mechanisms and the attempts.
 
 The model's long sweep (`make sweep-long`, outside CI, 50 000
 fixed-seed patterns a corner) is recorded in doc/records and in the
 datasheet, section 8. The model's worst share error there is 3.03% at
 tt, a miss against 3% that is recorded as such, 4.03% at ss_cold and
-2.17% at ff_hot.
+2.17% at ff_hot. Those records come from the previous revision of the
+circuit, before the drain neutralizer and the start-up path, and the
+long sweep was not run again for this one. The share bench reads the
+same 2.96%, 3.94% and 2.05% on both revisions.
 
 ## 2. Getting started
 
@@ -114,7 +129,7 @@ Two commands set up and check a fresh machine, from the project's root:
 source, extracts the core and merges its fingers, compiles the model,
 runs the tests, then `signoff run` on signoff/chunorm.toml and
 signoff/core.toml side by side, and prints both logs, signoff/pending
-and both verdicts. The last whole run took 21 minutes on 8 cores.
+and both verdicts. The last whole run took 16 minutes on 8 cores.
 
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
@@ -158,3 +173,6 @@ that everything that failed stands in signoff/pending.
 signoff/pending lists every row that is not met, each with its reason
 and best figure. At this state they are settling and drain_levels, both
 measured and missed. share_300pA_hot, a stretch row, is missed too.
+signoff/rail.limits.toml and signoff/buffer.limits.toml are copies of
+the lock for the rail follower and the RSSI buffer once they are
+drawn, and no configuration includes them yet.
