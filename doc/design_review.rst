@@ -418,7 +418,7 @@ blocks) unless another run is named.
    * - F2
      - The gate-line target of 0.9 Mrad/s at 250 nA, and Min's drain pole, which scales with current like the crossover, so a gain schedule leaves it at 0.5 to 0.9 times the crossover below the knee.
      - serious
-     - Not built in this revision. A gain schedule, with a copy of Min on the driver output so that the driver's gain falls above about 200 nA and a sense of XI in the driver against Min's drain pole, was tried on the conveyor and had not reached a design that keeps every row when this revision closed. The conveyor is unchanged.
+     - Not built in this revision. A gain schedule, with a copy of Min on the driver output so that the driver's gain falls above about 200 nA and a sense of XI in the driver against Min's drain pole, was tried on the conveyor. Every variant that sped up the loop missed start-up at tt or ff_hot, or slowed the falling outputs (failures, entry 27). The conveyor is unchanged.
      - loop_conveyor at every decade and corner: crossover 0.10 Mrad/s at 100 nA and 0.64 to 0.73 Mrad/s at 1 uA, margin 54.0 degrees or more, met. settling missed (pending).
    * - F3
      - The sign-off settling figures were the falling outputs' times, and the loop's cost fell on them.

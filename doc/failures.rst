@@ -440,3 +440,53 @@ extracted core, schematic blocks):
   cells. It runs at 396 nA, with CN retuned. A slower drive
   over-drains XO, and at ss_cold with CN 22 um at 318 nA the falling
   outputs undershot past -5%.
+
+27. Gate-line loop with a gain schedule
+=======================================
+
+A faster gate-line loop was tried on the conveyor against the
+previous mirror cell (``signoff sim`` and plain decks with signoff's
+corner headers, extracted core, schematic blocks). The conveyor is
+unchanged, because every variant that sped up the loop missed another
+row. The first cut raised the driver's gain from about 2.5 to about 8
+(degeneration 380 to 20 um), moved the zero to 40 kOhm, added a 1/5
+copy of Min into the driver output for a gain knee near 200 nA, and
+an XI sense pair against Min's drain pole. It crossed at 0.41, 0.46
+and 0.33 Mrad/s at 250 nA with 53.8 degrees or more, and the gate-line
+cost on the falling outputs was -1.3, -3.6 and +1.9 us at tt, ss_cold
+and ff_hot (settle 14.8, 13.2 and 18.0 us, falling outputs), with
+share and power unchanged. It was reverted for these reasons:
+
+- Start-up read 5.73, 4.61 and 7.88 ms. The 1 nA gate line reached its
+  level in 0.6 ms, and the output regulator, with a sub-nA tail, then
+  took until 5.7 ms to bring output 1 into its band.
+- At ff_hot and low currents the driver output sat up to 0.23 V above
+  VR, the schedule copy conducted backwards, and the 1 nA loop became
+  4.6 times slower.
+- The input regulator's loop at 300 pA on ff_hot never crossed 0 dB.
+
+The attempts that followed:
+
+- A gain that rises with current through a bypassed degeneration,
+  with the schedule copy blocked from conducting backwards: margin
+  51.1 degrees at ff_hot, but start-up 5.47 ms at tt (4.99 and 5.02 ms
+  with the bypass clamped or weakened). Two other ways of feeding the
+  copy into the driver oscillated during the supply ramp.
+- The schedule alone at today's gain: start-up 3.82 ms, but the
+  falling outputs took 21.0 us, a gate-line cost of 7.0 us at tt and
+  9.5 us at ff_hot.
+- A zero of 30 to 150 kOhm: the quiet gate lines came back within 1 mV
+  in 1.5 to 5 us on the settle bench, but the falling outputs took
+  19.3 to 31.7 us because the loop's integral part is too slow at
+  today's gain.
+
+CD cut alone to 30 or 20 pF and the degeneration cut alone both missed
+start-up (5.20 and 6.04 ms, 5.67 ms). 25 pF of decoupling on VR in
+each conveyor halved the kick but not its recovery. A 3.5 uA follower
+changed nothing. Three limits remain. VR follows one gate line at about
+-13 dB near the crossover, which costs about 8 degrees at 100 nA.
+Min's drain pole holds the 100 nA crossover at 0.19 Mrad/s, where an
+ideal input regulator gives 0.32. At 1 nA the start-up row ties the
+loop to its present speed while the output regulator's tail is sub-nA.
+The first cut may be taken up again with the mirror cell's start-up
+path of this revision, which was not tried with it.

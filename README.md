@@ -106,7 +106,7 @@ the whole circuit the gate-line loop of the stepped channel, which
 crosses at about 0.25 Mrad/s at 250 nA, takes the falling outputs to
 22.3, 21.7 and 16.6 us and the stepped output to 15.8, 14.8 and
 18.1 us. The step back from 250 to 25 nA takes 48 to 66 us. Design
-notes, section 9, and doc/failures.rst, entries 16, 18, 20 and 25,
+notes, section 9, and doc/failures.rst, entries 16, 18, 20, 25 and 27,
 give the mechanisms and the attempts.
 
 The model's long sweep (`make sweep-long`, outside CI, 50 000
