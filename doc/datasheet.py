@@ -941,6 +941,23 @@ class Datasheet:
             f"(chunorm run, settle_core bench, {isolated}).",
             ["Figure"] + self.corners, rows, "The isolating bench (settle_core)")
 
+        history = self.chunorm.source("settle_history")
+        rows = self.corner_rows([
+            ("Every output (us)", "settle_history.t_us", 1),
+            ("Falling outputs (us)", "settle_history.t_fall_us", 1),
+            ("Stepped output (us)", "settle_history.t_step_us", 1),
+            ("Neutralizer margin before the step (V)", "settle_history.n_margin_v", 1),
+            ("Neutralizers in range after the ramp (ms)", "settle_history.n_range_us", 1e-3)])
+        self.figure_table(
+            "The settle-after-history bench (settle_history) ramps the supply from 0 V with "
+            "inputs of 1 uA, 1 nA, 1 nA and 1 nA, moves every input to 25 nA at 5 ms and steps "
+            "IN4 from 25 to 250 nA at 6 ms. The margin is the least distance of any drain "
+            "neutralizer's output from VDD or from its tail node just before that step, and "
+            "the last figure is the time after the ramp from which every neutralizer stays "
+            "at least 0.1 V inside both. The table below gives its settling times and margins "
+            f"(chunorm run, settle_history bench, {history}).",
+            ["Figure"] + self.corners, rows, "The settle-after-history bench (settle_history)")
+
         paths = self.start_paths()
         share = self.chunorm.source("share")
         rows = self.corner_rows([(f"Largest current, {figure_name.split('.', 1)[1]} ({unit})", figure_name, 1)

@@ -146,13 +146,14 @@ The neutralizer keeps the charge of the output device's drain node XO
 out of the output when VC moves. The capacitance from XO to the gate
 line is about 5 pF (the output device's overlap and the drawn wiring).
 A small amplifier (nfet pair 2/1 with its input on XO, pfet load 2/2,
-tail 6/8 from VBN at about 400 nA) drives node N to
-XO + (CA / C2) (XO - G), with CA 1 pF and C2 0.25 pF, and a 1 pF MIM
-capacitor CN from N to XO then supplies four of those 5 pF. XO still
+tail 7.2/8 from VBN at about 480 nA) drives node N to
+XO + (CA / C2) (XO - G), with CA 1 pF and C2 0.5 pF, and a 1.9 pF MIM
+capacitor CN from N to XO then supplies 3.8 of those 5 pF. XO still
 tracks VC, so the output device's drain junction in the VC well stays
 bootstrapped. Back-to-back pfet diodes set the amplifier's DC level
-through far more than a gigaohm, so no DC current reaches XO. The four
-neutralizers draw 2.8 uW at tt.
+through far more than a gigaohm, so no DC current reaches XO, and a
+power-up reset sets it after a supply ramp (section 9). The four
+neutralizers draw about 3.4 uW at tt.
 
 The start-up path gives the output regulator a tail only while its
 channel carries no current, which removes the state in which a channel
@@ -511,3 +512,80 @@ row leaves it. The neutralizer made the whole-circuit figure 4.4 and
 isolating bench shows the drains themselves settling faster at every
 corner, so the longer figures come from how the falling outputs meet
 the loop's overshoot, which was not analysed further.
+
+Settling after a supply ramp and an input history
+-------------------------------------------------
+
+The settle bench starts from an operating point, where the drain
+neutralizer's DC level is exact. The bench ``settle_history`` starts
+from the supply instead. It ramps VDD from 0 V in 10 us with inputs of
+(1 uA, 1 nA, 1 nA, 1 nA), moves every input to 25 nA at 5 ms and steps
+IN4 to 250 nA at 6 ms, with breakpoints at most 40 ns apart from just
+before that step. It prints each output's settling after the last step
+and each neutralizer's output margin to VDD and to its tail node NT
+just before it (row neutralizer_range, at least 0.1 V, which keeps
+both devices of the output stage saturated). It also prints when the
+last margin stood below 0.1 V between the ramp and the first input
+change (row neutralizer_start, at most 5 ms). Its settling is row
+settling_history, held to the 10 us of the settling row.
+
+The neutralizer's DC state is the charge on its summing node SUM, and
+the back-to-back diodes move it with a time constant far above the
+settling time. Three parts now define it:
+
+- A power-up reset. A pfet switch MSW ties SUM to N while node PUB,
+  charged by about 90 pA from two long pfets on the start-up bias into
+  0.4 pF, is low. The amplifier is then a follower and N sits on XO.
+  The switch lets go 3 to 4 ms after the ramp, once the 1 nA channels'
+  drains have settled, so the DC level is the settled one.
+- The gain CA / C2 is 2 in place of 4, with CN 1.9 pF, so that N moves
+  2 n UT ln 10 per decade of its channel's current (0.17, 0.15 and
+  0.19 V at tt, ss_cold and ff_hot). At the settle step's operating
+  point N has 0.63 V above XO before its stage leaves saturation and
+  0.51 to 0.54 V below it, about three decades either way at ff_hot and
+  more at the other corners. Where a channel moves further, from 1 uA
+  to 0.33 nA, N clips while the channel sits below a few nA, but no
+  path moves SUM's charge, so N comes back in range as the channel
+  comes back.
+- The diodes bring N back to XO with a time constant of 250, 283 and
+  131 ms at tt, ss_cold and ff_hot, so the range is centred again on
+  the present currents within about a second. Over a 10 us step they
+  take 0.004, 0.0035 and 0.008% of the charge on CN.
+
+The diodes and the switch share one n-well on N, which the amplifier
+drives, so SUM carries no junction to the substrate. The kit has no
+n-well-to-substrate diode, so the schematic carries its p-substrate to
+deep n-well junction (16 um2) on N in its place. It leaks 2.9 pA at
+70 C and 1.25 V (10 fA at 27 C), which the amplifier supplies. With
+the wells on SUM the same junctions moved N 0.48 V above SUM at the
+ff_hot operating point (failures, entry 28).
+
+The time constants and the leak are from the block testbench
+``benches/blocks/neutralizer.sp``, which hands XO, VC and the gate
+line to ideal sources, steps the gate line by n UT ln 10 and holds it
+for 2 s. It also ramps the supply with the gate line settling 1 ms
+later, and N is on XO at 5 ms at every corner.
+
+The table below gives ``settle_history`` before the change (``signoff
+sim``, cells of the previous revision) and after it (plain decks from
+the same run folders with this revision's mirror cell), both with the
+core extracted and the other blocks as schematics.
+
+==================================  =================  =================
+Figure (tt, ss_cold, ff_hot)        Before             After
+==================================  =================  =================
+Every output                        19.3, 17.2, 23.9   22.2, 21.7, 18.1
+Falling outputs                     19.3, 17.2, 23.9   22.2, 21.7, 16.7
+Stepped output                      16.2, 15.2, 18.5   15.8, 14.8, 18.1
+Neutralizer margin (V)              0.000, 0.000,      0.32, 0.25, 0.35
+                                    0.018
+In range after the ramp (ms)        5.0, 5.0, 1.6      0.010, 0.011,
+                                                       0.009
+==================================  =================  =================
+
+Times are in microseconds to 5%. Before the change every N sat at its
+rail at tt and ss_cold, and the step settled as it did before the
+neutralizer. With N in range the bench reads the settle bench's
+figures within 0.1 us at every corner (22.3, 21.7 and 18.1 us), so the
+settling row after a ramp and a decade's change is the settling row
+itself, and the gate-line loop is what remains.

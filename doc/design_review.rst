@@ -473,3 +473,29 @@ their covering runs.
      - minor
      - None yet. The copy error there is 0.58% (design notes, section 6), and the share rows hold at every corner, so it is listed in signoff/pending as a budget miss.
      - ``benches/blocks/mirror.sp`` at ff, 70 C, 1.62 V; share_corners at ff_hot: 2.05%.
+
+10. Review of revision 4
+========================
+
+Revision 4 of the architecture budgets the gate-line loop and was read
+by a reviewer who had no part in it. Its findings G1 to G5 concern the
+gate-line loop, which this revision does not change, and stay open
+under the settling row in signoff/pending. The table below gives G6,
+which this revision closes, with the run that covers it. Figures are
+from the sign-off run of this revision (``signoff run
+signoff/chunorm.toml``, extracted core, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - G6
+     - The drain neutralizer's DC level was held only by back-to-back diodes. After a supply ramp every node N sat at its rail (0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot), so the neutralizer did nothing, and every settling figure taken from an operating point misstated the state after power-up.
+     - serious (settling, reliability)
+     - A power-up reset ties the summing node to N until the drains have settled, the gain CA / C2 is 2 so that N stays in range over about three decades of its channel's change, and the diodes and the reset switch share one well on N, so the summing node carries no junction to the substrate (design notes, section 9; failures, entry 28).
+     - settle_history at every corner: neutralizer_range and neutralizer_start met, settling_history within 0.1 us of the settle bench and pending with it.

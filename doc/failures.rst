@@ -490,3 +490,50 @@ ideal input regulator gives 0.32. At 1 nA the start-up row ties the
 loop to its present speed while the output regulator's tail is sub-nA.
 The first cut may be taken up again with the mirror cell's start-up
 path of this revision, which was not tried with it.
+
+28. Drain neutralizer after a supply ramp
+=========================================
+
+The bench ``settle_history`` (design notes, section 9) was run before
+any change, on the cells of entry 26 (``signoff sim``, extracted core,
+schematic blocks). After the supply ramp every node N sat at its rail,
+0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot just
+before the step, and the step settled in 19.3, 17.2 and 23.9 us, since
+the neutralizer did nothing. Its back-to-back diodes hold N's DC level
+with a time constant of 0.13 to 0.28 s, and the supply ramp leaves SUM
+wherever the coupling through CA and C2 puts it. These attempts
+followed, each on the schematic mirror with plain decks made from the
+sign-off run folders:
+
+- A power-up reset alone, with the gain CA / C2 kept at 4, brings N to
+  XO, but the bench's 2.4-decade history (1 nA to 250 nA) moves N by
+  about 0.8 V, which is 1.5 decades beyond its range. The gain became
+  2 (CN 2 pF, C2 0.5 pF, CA 1 pF), which spans about three decades
+  either way.
+- With CN 2 pF the isolating bench's falling outputs undershot to
+  -4.9% at tt. Where the well junction below was added the undershoot
+  crossed the 5% band and the row read 11.8 us against 6.7 us. With
+  CN 1.8 and 1.9 pF at the old 396 nA drive the bench read 7.18 and
+  6.88 us at tt, and CN 1.9 pF still undershot to -4.98% at ss_cold.
+  The amplifier's load is twice as large at the lower gain, so the
+  drive rose to 480 nA, and CN 1.9 pF then reads 6.88, 5.78 and
+  8.53 us with undershoots of -2.8, -3.5 and -2.6%.
+- With the diodes' n-well on SUM, as before, and the well junction
+  modelled at 8 um2 a device, the operating point at ff_hot put N
+  0.48 V above SUM (1.733 V against 1.245 V), because the diodes cannot
+  return the well's 70 C leakage. The well of both diodes and of the
+  reset switch is now on N, which the amplifier drives, so SUM carries
+  no junction to the substrate.
+- The first reset let go about 1.6 ms after the ramp (90 pA into
+  0.2 pF). The 1 nA channels' drains then still rose by about 60 mV,
+  and N settled 0.13 V above XO at tt, which left the stepped channel
+  0.16 V of margin before its step. The capacitor became 0.4 pF, so
+  the switch lets go after the drains have settled.
+- The bench's breakpoint pulse first had zero width, and ngspice then
+  places no breakpoints, so the step ran on steps of up to 2 us and
+  read 18.8 us at tt against 19.3 us on the final deck.
+
+Start-up at tt went from 3.08 to 3.74 ms. Before, node N rose to its
+rail during the ramp and pushed about 0.9 pC through CN into the 1 nA
+channel's drain, which charged it early. The reset holds N on XO, so
+that charge now comes from the channel itself.

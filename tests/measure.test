@@ -673,6 +673,129 @@ test figures-offsets {largest offset of either sign} -body {
     list [near $first 8.0 1e-4] [near $second 6.0 1e-4] [near $channel -8.0 1e-4]
 } -result {1 1 1}
 
+# ==================================================================
+# Values at a time, and a margin's last dip
+# ==================================================================
+test value-at-known {the sample at or before the time} -body {
+    set times {0 1e-3 2e-3 3e-3}
+    set wave {10 11 12 13}
+    list [measure::value_at $times $wave 2.5e-3] [measure::value_at $times $wave 3e-3] \
+         [measure::value_at $times $wave 0]
+} -result {12 13 10}
+
+test value-at-outside {a time outside the run fails} -body {
+    measure::value_at {0 1e-3} {1 2} 2e-3
+} -returnCodes error -match glob -result {*outside the run*}
+
+test value-at-short {a wave shorter than its scale fails} -body {
+    measure::value_at {0 1e-3 2e-3} {1 2} 1e-3
+} -returnCodes error -match glob -result {*values for*}
+
+test last-below-known {the last dip inside the window} -body {
+    set times {0 1 2 3 4 5 6}
+    set wave {0.05 0.2 0.05 0.3 0.3 0.02 0.3}
+    list [measure::last_below $times $wave 0.1 0 4] [measure::last_below $times $wave 0.1 0 6] \
+         [measure::last_below $times $wave 0.1 3 4]
+} -result {2 5 3}
+
+test last-below-window {a window outside the run fails} -body {
+    measure::last_below {0 1 2} {1 1 1} 0.1 0 3
+} -returnCodes error -match glob -result {*outside the run*}
+
+# A settle-after-history run: outputs 1 to 3 fall with 1, 2 and 1.5 us,
+# output 4 rises with 0.5 us, and the neutralizers stand 0.3, 0.2 (top)
+# and 0.25 (bottom) inside their rails, one of them below 0.1 V until
+# 3 ms.  The columns of two channels can be swapped.
+proc history_case {folder swap} {
+    file mkdir $folder
+    set times {}
+    for {set step 0} {$step < 6000} {incr step} {
+        lappend times [expr {$step * 1e-6}]
+    }
+    for {set step 0} {$step <= 8000} {incr step} {
+        lappend times [expr {6e-3 + $step * 1e-8}]
+    }
+    set taus {1e-6 2e-6 1.5e-6}
+    set outputs [open [file join $folder settle.dat] w]
+    set levels [open [file join $folder settle.range] w]
+    foreach time $times {
+        set line {}
+        foreach tau $taus {
+            set value 2e-7
+            if {$time >= 6e-3} {
+                set value [expr {1e-7 + 1e-7 * exp(-($time - 6e-3) / $tau)}]
+            }
+            lappend line $time $value
+        }
+        set value 5e-8
+        if {$time >= 6e-3} {
+            set value [expr {1e-7 - 5e-8 * exp(-($time - 6e-3) / 5e-7)}]
+        }
+        lappend line $time $value
+        puts $outputs [join $line " "]
+
+        set supply [expr {$time < 1e-5 ? 1.8 * $time / 1e-5 : 1.8}]
+        set fourth [expr {$time < 3e-3 ? 1.75 : 1.0}]
+        set channels [list {1.5 0.5} {0.8 0.55} {1.6 0.5} [list $fourth 0.5]]
+        if {$swap} {
+            set channels [lreverse $channels]
+        }
+        set line [list $time $supply]
+        foreach channel $channels {
+            foreach value $channel {
+                lappend line $time $value
+            }
+        }
+        puts $levels [join $line " "]
+    }
+    close $outputs
+    close $levels
+    set handle [open [file join $folder settle.final] w]
+    puts $handle "start 6e-3 6.08e-3"
+    puts $handle "ramp 0 5e-3"
+    puts $handle "final 1e-7 1e-7 1e-7 1e-7"
+    close $handle
+}
+
+proc figure {text name} {
+    if {![regexp "$name = (\\S+)" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+test figures-history {settling, margins and the last dip of a known run} -body {
+    set folder [file join [temporaryDirectory] history]
+    history_case $folder 0
+    set text [exec tclsh $figures settle_history $folder]
+    list [near [figure $text t_us] [expr {2.0 * log(20.0)}] 1e-2] \
+         [near [figure $text t_step_us] [expr {0.5 * log(10.0)}] 1e-2] \
+         [near [figure $text t_out3_us] [expr {1.5 * log(20.0)}] 1e-2] \
+         [near [figure $text n_top_v] 0.2 1e-6] [near [figure $text n_bottom_v] 0.25 1e-6] \
+         [near [figure $text n_margin_v] 0.2 1e-6] [near [figure $text n_range_us] 2999 1e-6]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 1 1 1 1}
+
+test figures-history-order {the worst channel wins in either order} -body {
+    set folder [file join [temporaryDirectory] history_swapped]
+    history_case $folder 1
+    set text [exec tclsh $figures settle_history $folder]
+    list [near [figure $text n_top_v] 0.2 1e-6] [near [figure $text n_bottom_v] 0.25 1e-6] \
+         [near [figure $text n_range_us] 2999 1e-6]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
+
+test figures-history-missing {a run without its range file fails} -body {
+    set folder [file join [temporaryDirectory] history_bare]
+    history_case $folder 0
+    file delete [file join $folder settle.range]
+    catch {exec tclsh $figures settle_history $folder}
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
 test figures-garbled {a garbled data file exits with an error} -body {
     catch {exec tclsh $figures share [file join $cases garbled]}
 } -result 1

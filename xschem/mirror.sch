@@ -139,12 +139,12 @@ C {devices/lab_pin.sym} 3680 -400 0 0 {name=l_MPB_g lab=DA}
 C {devices/lab_pin.sym} 3720 -370 0 1 {name=l_MPB_s lab=N}
 C {devices/lab_pin.sym} 3720 -400 0 1 {name=l_MPB_b lab=VDD}
 T {matched to MPA} 3760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNT L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNT L=8 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 70 0 1 {name=l_MNT_d lab=NT}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l_MNT_g lab=VBN}
 C {devices/lab_pin.sym} 3420 130 0 1 {name=l_MNT_s lab=VSS}
 C {devices/lab_pin.sym} 3420 100 0 1 {name=l_MNT_b lab=VSS}
-T {400 nA from VBN: a slower drive lags VC and overdrains XO, which then undershoots at ss, 0 C; more breaks the power budget} 3460 90 0 0 0.2 0.2 {}
+T {480 nA from VBN: at 400 nA the 1.9 pF of CN lags VC and overdrains XO, which then undershoots at ss, 0 C} 3460 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -400 0 0 {name=MRA L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -430 0 1 {name=l_MRA_d lab=N}
 C {devices/lab_pin.sym} 4280 -400 0 0 {name=l_MRA_g lab=MID}
@@ -155,20 +155,46 @@ C {sky130_fd_pr/pfet_01v8.sym} 4300 -150 0 0 {name=MRB L=2 W=0.42 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 4320 -180 0 1 {name=l_MRB_d lab=SUM}
 C {devices/lab_pin.sym} 4280 -150 0 0 {name=l_MRB_g lab=MID}
 C {devices/lab_pin.sym} 4320 -120 0 1 {name=l_MRB_s lab=MID}
-C {devices/lab_pin.sym} 4320 -150 0 1 {name=l_MRB_b lab=SUM}
-T {matched to MRA} 4360 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=22.25 L=22.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -150 0 1 {name=l_MRB_b lab=N}
+T {matched to MRA, in its well on N, so that no well junction leaks from SUM to the substrate} 4360 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -400 0 0 {name=CN W=30.68 L=30.68 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -430 0 0 {name=l_CN_t lab=N}
 C {devices/lab_pin.sym} 4900 -370 0 0 {name=l_CN_b lab=XO}
-T {1 pF, so that CN CA / C2 cancels 4 of the 5 pF from XO to G; 0.05 pF more overdrains XO at ss, 0 C, where the MIM is high} 4960 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=C2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1.9 pF, so that CN CA / C2 cancels 3.8 of the 5 pF from XO to G; 2 pF overdrains XO at ss, 0 C, where the MIM is high} 4960 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=C2 W=15.56 L=15.56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -180 0 0 {name=l_C2_t lab=N}
 C {devices/lab_pin.sym} 4900 -120 0 0 {name=l_C2_b lab=SUM}
-T {feedback, 0.25 pF} 4960 -160 0 0 0.2 0.2 {}
+T {feedback, 0.5 pF} 4960 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 100 0 0 {name=CA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 70 0 0 {name=l_CA_t lab=G}
 C {devices/lab_pin.sym} 4900 130 0 0 {name=l_CA_b lab=SUM}
-T {four times C2, so N moves four times as far as XO - G} 4960 90 0 0 0.2 0.2 {}
+T {twice C2, so N moves twice as far as XO - G and stays in range while a channel moves three decades from where the diodes last settled} 4960 90 0 0 0.2 0.2 {}
+T {power-up reset: SUM is held on N until PUB has charged, so the neutralizer starts at its DC level whatever the supply ramp left on SUM} 5500 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -400 0 0 {name=MPU1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -430 0 1 {name=l_MPU1_s lab=VDD}
+C {devices/lab_pin.sym} 5480 -400 0 0 {name=l_MPU1_g lab=SB}
+C {devices/lab_pin.sym} 5520 -370 0 1 {name=l_MPU1_d lab=PUM}
+C {devices/lab_pin.sym} 5520 -400 0 1 {name=l_MPU1_b lab=VDD}
+T {two in series from the start-up bias, about 90 pA into PUB} 5560 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -280 0 0 {name=MPU2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -310 0 1 {name=l_MPU2_s lab=PUM}
+C {devices/lab_pin.sym} 5480 -280 0 0 {name=l_MPU2_g lab=SB}
+C {devices/lab_pin.sym} 5520 -250 0 1 {name=l_MPU2_d lab=PUB}
+C {devices/lab_pin.sym} 5520 -280 0 1 {name=l_MPU2_b lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 -100 0 0 {name=CPU W=14.14 L=14.14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 5500 -130 0 0 {name=l_CPU_t lab=PUB}
+C {devices/lab_pin.sym} 5500 -70 0 0 {name=l_CPU_b lab=VSS}
+T {0.4 pF: the switch lets go 3 to 4 ms after the ramp, once the 1 nA drains have settled; an earlier release left N 0.13 V high} 5560 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 100 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 70 0 1 {name=l_MSW_s lab=SUM}
+C {devices/lab_pin.sym} 5480 100 0 0 {name=l_MSW_g lab=PUB}
+C {devices/lab_pin.sym} 5520 130 0 1 {name=l_MSW_d lab=N}
+C {devices/lab_pin.sym} 5520 100 0 1 {name=l_MSW_b lab=N}
+T {reset switch, in the diodes' well on N; off with its gate at VDD} 5560 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 5500 300 0 0 {name=DW model=model__parasitic__diode_ps2dn area=16 perim=16 spiceprefix=X}
+C {devices/lab_pin.sym} 5500 270 0 0 {name=l_DW_c lab=N}
+C {devices/lab_pin.sym} 5500 330 0 0 {name=l_DW_a lab=VSS}
+T {well of MRA, MRB and MSW to the substrate, 16 um2; the kit has no n-well diode, so its p-substrate to deep n-well junction stands in} 5560 290 0 0 0.2 0.2 {}
 T {start-up: a regulator tail, capped near 10 nA by MLIM, only while the output cascode carries no current; an uncapped pull-down collapsed XO and a pull-down on RO upset the regulator balance with its junction leakage} 3100 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 750 0 0 {name=MSB1 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 720 0 1 {name=l_MSB1_d lab=SB}

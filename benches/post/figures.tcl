@@ -9,7 +9,7 @@ proc emit {name value} {
 }
 
 proc usage {} {
-    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|startup|startup_zero|power|loop \[folder\]"
+    puts stderr "usage: figures.tcl share|share_low|core|mc|offsets|steps|rssi|settle|settle_core|settle_history|startup|startup_zero|power|loop \[folder\]"
     exit 2
 }
 
@@ -96,7 +96,7 @@ switch -- $bench {
         lassign [measure::rssi_line $rows 1.2e-9 4e-6] linearity
         emit lin_wide_db $linearity
     }
-    settle - settle_core {
+    settle - settle_core - settle_history {
         # the step up is the row, the falling and the stepped outputs
         # and the step back down are figures of their own
         lassign [measure::read_wrdata [data settle.dat] 4] times waves
@@ -107,7 +107,40 @@ switch -- $bench {
         emit t_fall_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 0 2] $start 0.05 [lrange $finals 0 2]]}]
         emit t_step_us [expr {1e6 * [measure::settle_time $up_times [lrange $up_waves 3 3] $start 0.05 [lrange $finals 3 3]]}]
 
-        if {$bench eq "settle"} {
+        if {$bench eq "settle_history"} {
+            set channel 0
+            foreach wave $up_waves final $finals {
+                emit t_out[incr channel]_us [expr {1e6 * [measure::settle_time $up_times [list $wave] $start 0.05 [list $final]]}]
+            }
+
+            # each neutralizer's output against VDD and its tail node:
+            # its margins just before the step, and when it last stood
+            # less than 0.1 V inside them, which leaves each device of
+            # the output stage saturated, before the inputs change
+            lassign [lindex [measure::read_rows [data settle.final] ramp 2] 0] ramp_start ramp_end
+            lassign [measure::read_wrdata [data settle.range] 9] times waves
+            set supply [lindex $waves 0]
+            set tops {}
+            set bottoms {}
+            set entered $ramp_start
+            foreach {output tail} [lrange $waves 1 end] {
+                set top {}
+                set bottom {}
+                foreach rail $supply level $output floor $tail {
+                    lappend top [expr {$rail - $level}]
+                    lappend bottom [expr {$level - $floor}]
+                }
+                lappend tops [measure::value_at $times $top $start]
+                lappend bottoms [measure::value_at $times $bottom $start]
+                foreach margin [list $top $bottom] {
+                    set entered [expr {max($entered, [measure::last_below $times $margin 0.1 $ramp_start $ramp_end])}]
+                }
+            }
+            emit n_top_v [tcl::mathfunc::min {*}$tops]
+            emit n_bottom_v [tcl::mathfunc::min {*}$bottoms]
+            emit n_margin_v [tcl::mathfunc::min {*}$tops {*}$bottoms]
+            emit n_range_us [expr {1e6 * ($entered - $ramp_start)}]
+        } elseif {$bench eq "settle"} {
             lassign [lindex [measure::read_rows [data settle.final] down 2] 0] start end
             set finals [lindex [measure::read_rows [data settle.final] final_down 4] 0]
             lassign [measure::window $times $waves $start $end] down_times down_waves

@@ -52,7 +52,9 @@ proc measure::read_wrdata {path count} {
     }
     set handle [open $path r]
     set scale {}
-    set columns [lrepeat $count {}]
+    for {set index 0} {$index < $count} {incr index} {
+        set column($index) {}
+    }
     while {[gets $handle line] >= 0} {
         if {[string trim $line] eq ""} {
             continue
@@ -69,10 +71,14 @@ proc measure::read_wrdata {path count} {
         }
         lappend scale [lindex $line 0]
         for {set index 0} {$index < $count} {incr index} {
-            lset columns $index [concat [lindex $columns $index] [lindex $line [expr {2 * $index + 1}]]]
+            lappend column($index) [lindex $line [expr {2 * $index + 1}]]
         }
     }
     close $handle
+    set columns {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend columns $column($index)
+    }
     if {[llength $scale] < 2} {
         error "$path: fewer than two points"
     }
@@ -243,6 +249,38 @@ proc measure::largest_magnitude {rows} {
         error "no values"
     }
     return $largest
+}
+
+# The last sample of a wave at or before a time inside the run
+proc measure::value_at {times wave at} {
+    if {[llength $times] != [llength $wave]} {
+        error "[llength $wave] values for [llength $times] times"
+    }
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at is outside the run"
+    }
+    return [lindex $wave [lsearch -bisect -real $times $at]]
+}
+
+# The last time between two times at which a wave is below a limit,
+# or the first of the two times where it never is
+proc measure::last_below {times wave limit from to} {
+    if {[llength $times] != [llength $wave]} {
+        error "[llength $wave] values for [llength $times] times"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error "window $from to $to is outside the run"
+    }
+    set latest $from
+    foreach time $times value $wave {
+        if {$time > $to} {
+            break
+        }
+        if {$time >= $from && $value < $limit} {
+            set latest $time
+        }
+    }
+    return $latest
 }
 
 # The samples of every wave between two times
