@@ -153,7 +153,7 @@ tracks VC, so the output device's drain junction in the VC well stays
 bootstrapped. Back-to-back pfet diodes set the amplifier's DC level
 through far more than a gigaohm, so no DC current reaches XO, and a
 power-up reset sets it after a supply ramp (section 9). The four
-neutralizers draw about 3.4 uW at tt.
+neutralizers draw about 3.5 uW at tt.
 
 The start-up path gives the output regulator a tail only while its
 channel carries no current, which removes the state in which a channel
@@ -535,22 +535,31 @@ settling time. Three parts now define it:
 
 - A power-up reset. A pfet switch MSW ties SUM to N while node PUB,
   charged by about 90 pA from two long pfets on the start-up bias into
-  0.4 pF, is low. The amplifier is then a follower and N sits on XO.
-  The switch lets go 3 to 4 ms after the ramp, once the 1 nA channels'
-  drains have settled, so the DC level is the settled one.
+  0.4 pF, is below about half the supply. The amplifier is then a
+  follower and N sits on XO. Two long inverters between PUB and the
+  switch's gate turn it off at once (3.5 ms after the ramp at tt, in
+  the block testbench), once the 1 nA channels' drains have settled,
+  so the DC level is the settled one. Without them the slowly rising
+  gate left the switch clamping N at PUB plus a threshold until about
+  8 ms. The inverters draw at most 0.5 uA, and only while PUB crosses.
 - The gain CA / C2 is 2 in place of 4, with CN 1.9 pF, so that N moves
   2 n UT ln 10 per decade of its channel's current (0.17, 0.15 and
   0.19 V at tt, ss_cold and ff_hot). At the settle step's operating
   point N has 0.63 V above XO before its stage leaves saturation and
   0.51 to 0.54 V below it, about three decades either way at ff_hot and
   more at the other corners. Where a channel moves further, from 1 uA
-  to 0.33 nA, N clips while the channel sits below a few nA, but no
-  path moves SUM's charge, so N comes back in range as the channel
-  comes back.
-- The diodes bring N back to XO with a time constant of 250, 283 and
-  131 ms at tt, ss_cold and ff_hot, so the range is centred again on
-  the present currents within about a second. Over a 10 us step they
-  take 0.004, 0.0035 and 0.008% of the charge on CN.
+  to 0.33 nA, N clips while the channel sits below a few nA. The
+  neutralizer then supplies no charge for the rest of that change, no
+  DC current flows, and SUM keeps its charge, so N comes back in range
+  as the channel comes back.
+- The diodes bring N back to XO slowly. In the sign-off simulator the
+  time constant is 250, 283 and 131 ms at tt, ss_cold and ff_hot, set
+  mostly by ngspice's gmin of 1 pS across each junction. With gmin at
+  1e-15 S it is 48 s, 257 s and 0.4 s, so on silicon the range is
+  centred again on the present currents only after seconds to minutes
+  at room temperature. Over a 10 us step the diodes take 0.004,
+  0.0035 and 0.008% of the charge on CN with the simulator's gmin, and
+  less without it.
 
 The diodes and the switch share one n-well on N, which the amplifier
 drives, so SUM carries no junction to the substrate. The kit has no
@@ -564,7 +573,11 @@ The time constants and the leak are from the block testbench
 ``benches/blocks/neutralizer.sp``, which hands XO, VC and the gate
 line to ideal sources, steps the gate line by n UT ln 10 and holds it
 for 2 s. It also ramps the supply with the gate line settling 1 ms
-later, and N is on XO at 5 ms at every corner.
+later, and N is on XO at 5 ms at every corner. The same bench was run
+once at the crossings (ss at 0 and 70 C, ff at 70 C, all at 1.62 V,
+and tt at 0 and 70 C): N is on XO at 5 ms with at least 0.56 V below
+it and 0.73 V above it, the step moves N by 0.164 to 0.167 V, and the
+leak over 10 us is at most 0.008%.
 
 The table below gives ``settle_history`` before the change (``signoff
 sim``, cells of the previous revision) and after it (plain decks from

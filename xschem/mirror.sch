@@ -187,10 +187,31 @@ C {devices/lab_pin.sym} 5500 -70 0 0 {name=l_CPU_b lab=VSS}
 T {0.4 pF: the switch lets go 3 to 4 ms after the ramp, once the 1 nA drains have settled; an earlier release left N 0.13 V high} 5560 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 100 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5520 70 0 1 {name=l_MSW_s lab=SUM}
-C {devices/lab_pin.sym} 5480 100 0 0 {name=l_MSW_g lab=PUB}
+C {devices/lab_pin.sym} 5480 100 0 0 {name=l_MSW_g lab=PUG}
 C {devices/lab_pin.sym} 5520 130 0 1 {name=l_MSW_d lab=N}
 C {devices/lab_pin.sym} 5520 100 0 1 {name=l_MSW_b lab=N}
 T {reset switch, in the diodes' well on N; off with its gate at VDD} 5560 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 -400 0 0 {name=MIP1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -430 0 1 {name=l_MIP1_t lab=VDD}
+C {devices/lab_pin.sym} 6280 -400 0 0 {name=l_MIP1_g lab=PUB}
+C {devices/lab_pin.sym} 6320 -370 0 1 {name=l_MIP1_b2 lab=PUN}
+C {devices/lab_pin.sym} 6320 -400 0 1 {name=l_MIP1_b lab=VDD}
+T {two long inverters, so that the switch turns off at once when PUB crosses about half the supply; a slowly rising gate left it clamping N at PUB plus a threshold for milliseconds; about 0.5 uA only while PUB crosses} 6360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 -250 0 0 {name=MIN1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -280 0 1 {name=l_MIN1_t lab=PUN}
+C {devices/lab_pin.sym} 6280 -250 0 0 {name=l_MIN1_g lab=PUB}
+C {devices/lab_pin.sym} 6320 -220 0 1 {name=l_MIN1_b2 lab=VSS}
+C {devices/lab_pin.sym} 6320 -250 0 1 {name=l_MIN1_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 -50 0 0 {name=MIP2 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -80 0 1 {name=l_MIP2_t lab=VDD}
+C {devices/lab_pin.sym} 6280 -50 0 0 {name=l_MIP2_g lab=PUN}
+C {devices/lab_pin.sym} 6320 -20 0 1 {name=l_MIP2_b2 lab=PUG}
+C {devices/lab_pin.sym} 6320 -50 0 1 {name=l_MIP2_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 100 0 0 {name=MIN2 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 70 0 1 {name=l_MIN2_t lab=PUG}
+C {devices/lab_pin.sym} 6280 100 0 0 {name=l_MIN2_g lab=PUN}
+C {devices/lab_pin.sym} 6320 130 0 1 {name=l_MIN2_b2 lab=VSS}
+C {devices/lab_pin.sym} 6320 100 0 1 {name=l_MIN2_b lab=VSS}
 C {sky130_fd_pr/diode.sym} 5500 300 0 0 {name=DW model=model__parasitic__diode_ps2dn area=16 perim=16 spiceprefix=X}
 C {devices/lab_pin.sym} 5500 270 0 0 {name=l_DW_c lab=N}
 C {devices/lab_pin.sym} 5500 330 0 0 {name=l_DW_a lab=VSS}
