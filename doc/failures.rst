@@ -505,11 +505,15 @@ wherever the coupling through CA and C2 puts it. These attempts
 followed, each on the schematic mirror with plain decks made from the
 sign-off run folders:
 
-- A power-up reset alone, with the gain CA / C2 kept at 4, brings N to
-  XO, but the bench's 2.4-decade history (1 nA to 250 nA) moves N by
-  about 0.8 V, which is 1.5 decades beyond its range. The gain became
-  2 (CN 2 pF, C2 0.5 pF, CA 1 pF), which spans about three decades
-  either way.
+- A power-up reset with the gain CA / C2 kept at 4 left N2 to N4
+  0.40 V above XO before the step at tt, but only because the reset
+  switch, whose gate was PUB itself and still rising, clamped N at
+  about PUB plus a threshold (1.47 V) until about 8 ms. Without that
+  clamp the bench's 2.4-decade history (1 nA to 250 nA) moves N by
+  4 n UT ln 250, about 0.8 V, against 0.63 V of range above XO. The
+  gain became 2 (CN 2 pF, C2 0.5 pF, CA 1 pF), which spans about three
+  decades either way, and two long inverters now turn the switch off
+  at once.
 - With CN 2 pF the isolating bench's falling outputs undershot to
   -4.9% at tt. Where the well junction below was added the undershoot
   crossed the 5% band and the row read 11.8 us against 6.7 us. With
@@ -533,7 +537,14 @@ sign-off run folders:
   places no breakpoints, so the step ran on steps of up to 2 us and
   read 18.8 us at tt against 19.3 us on the final deck.
 
-Start-up at tt went from 3.08 to 3.74 ms. Before, node N rose to its
-rail during the ramp and pushed about 0.9 pC through CN into the 1 nA
-channel's drain, which charged it early. The reset holds N on XO, so
-that charge now comes from the channel itself.
+Start-up at tt went from 3.08 to 3.74 ms, and at ff_hot from 2.62 to
+4.55 ms. Before, node N rose to its rail during the ramp and pushed
+about 0.9 pC through CN into the 1 nA channel's drain, which charged
+it early. The reset holds N on XO, so that charge now comes from the
+channel itself, and at ff_hot the 1 nA output overshoots by 6% at
+4.2 ms behind its slow drain regulator. A release after 0.1 pF in
+place of 0.4 pF brought ff_hot to 2.86 ms, because the neutralizer
+then carries the drain's charge while it settles, but it left N 0.19 V
+above XO, which the bench's history cannot afford. The start-up row
+holds with 0.45 ms to spare at ff_hot and reads 3.86 ms at ff, 70 C,
+1.62 V.
