@@ -15,11 +15,11 @@ istep2 in2 vref dc 0 pwl(0 -24n 5m -24n 5.0001m 0)
 istep3 in3 vref dc 0 pwl(0 -24n 5m -24n 5.0001m 0)
 istep4 in4 vref dc 0 pwl(0 -249n 5m -249n 5.0001m -225n 6m -225n 6.0001m 0)
 
-* The pulses only place breakpoints, at most 20 ns apart from just
-* before the last step to the end, so that the step is resolved as on
-* the settle bench while the ramp and the history take longer steps.
-* A pulse of zero width places none.
-vfine fine 0 pulse(0 1 5.999m 20n 19n 1n 40n)
+* The pulses only place breakpoints, at most 40 ns apart from just
+* before the last step to the end, so that the step is resolved while
+* the ramp and the history take longer steps.  A pulse of zero width
+* places none, and 20 ns read the same settling within 1 ns.
+vfine fine 0 pulse(0 1 5.999m 40n 39n 1n 80n)
 rfine fine 0 1k
 
 .control

@@ -252,19 +252,25 @@ source extracted and the other blocks as schematics.
 ================================  ===========  ===========  ===========
 Figure                            tt           ss_cold      ff_hot
 ================================  ===========  ===========  ===========
-Settling, 25 to 250 nA            22.3 us      21.7 us      18.1 us
-Falling outputs alone             22.3 us      21.7 us      16.6 us
+Settling, 25 to 250 nA            22.2 us      21.7 us      18.1 us
+Falling outputs alone             22.2 us      21.7 us      16.7 us
 Stepped output alone              15.8 us      14.8 us      18.1 us
 Step back, 250 to 25 nA           54.0 us      47.8 us      65.7 us
-Isolating bench (settling_core)   6.7 us       5.7 us       8.4 us
-Start-up                          3.08 ms      3.07 ms      2.62 ms
-Start-up from zero current        2.91 ms      3.71 ms      3.42 ms
+Isolating bench (settling_core)   6.9 us       5.8 us       8.5 us
+Settling after a ramp and history 22.2 us      21.7 us      18.2 us
+Start-up                          3.91 ms      3.38 ms      4.52 ms
+Start-up from zero current        2.42 ms      2.52 ms      2.29 ms
 Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
-Recovery in the steps bench       7.21 ms      7.13 ms      5.38 ms
+Recovery in the steps bench       2.49 ms      2.27 ms      3.07 ms
 ================================  ===========  ===========  ===========
 
-Settling is the one binding row that stays missed. Section 9 gives
-its mechanisms, and failures entries 16, 18, 20 and 25 the attempts.
+Settling is the one binding row that stays missed, and the project's
+row settling_history with it. Section 9 gives their mechanisms, and
+failures entries 16, 18, 20, 25 and 27 the attempts. Start-up grew
+from 3.08, 3.07 and 2.62 ms with the drain neutralizer's power-up reset
+(failures, entry 28), and the recovery in the steps bench fell from
+7.21, 7.13 and 5.38 ms with its gain of 2. The gate-line crossover was
+not measured again, since the conveyor did not change.
 
 The power bench feeds each block group from its own supply port of
 ``chunorm_open``. The table below gives the power at tt with every
@@ -275,15 +281,17 @@ Block                        Power
 ===========================  ========
 Bias, Itot and rail          15.9 uW
 Four conveyors               31.1 uW
-Four mirror cells            3.2 uW
+Four mirror cells            3.9 uW
 RSSI buffer                  5.0 uW
-Total                        55.3 uW
+Total                        55.9 uW
 ===========================  ========
 
 The four mirror cells hold the mirrors, their output regulators, the
-drain neutralizers (2.8 uW) and the start-up paths. The mismatch run
+drain neutralizers (3.5 uW) and the start-up paths. The mismatch run
 (sign-off run, 30 samples, seed fixed, extracted core with its fingers
-merged) gives a share sigma of 1.24 to 1.48% over the four outputs.
+merged) gives a share sigma of 1.12 to 1.36% over the four outputs.
+The draws moved from 1.24 to 1.48% because the mirror cell's new
+devices take draws of their own.
 
 8. Behavioural model
 ====================
@@ -580,17 +588,17 @@ it and 0.73 V above it, the step moves N by 0.164 to 0.167 V, and the
 leak over 10 us is at most 0.008%.
 
 The table below gives ``settle_history`` before the change (``signoff
-sim``, cells of the previous revision) and after it (plain decks from
-the same run folders with this revision's mirror cell), both with the
-core extracted and the other blocks as schematics.
+sim``, cells of the previous revision) and after it (sign-off run of
+this revision), both with the core extracted and the other blocks as
+schematics.
 
 ==================================  =================  =================
 Figure (tt, ss_cold, ff_hot)        Before             After
 ==================================  =================  =================
-Every output                        19.3, 17.2, 23.9   22.2, 21.7, 18.1
+Every output                        19.3, 17.2, 23.9   22.2, 21.7, 18.2
 Falling outputs                     19.3, 17.2, 23.9   22.2, 21.7, 16.7
-Stepped output                      16.2, 15.2, 18.5   15.8, 14.8, 18.1
-Neutralizer margin (V)              0.000, 0.000,      0.32, 0.25, 0.35
+Stepped output                      16.2, 15.2, 18.5   15.8, 14.8, 18.2
+Neutralizer margin (V)              0.000, 0.000,      0.30, 0.34, 0.23
                                     0.018
 In range after the ramp (ms)        5.0, 5.0, 1.6      0.010, 0.011,
                                                        0.009
@@ -599,6 +607,10 @@ In range after the ramp (ms)        5.0, 5.0, 1.6      0.010, 0.011,
 Times are in microseconds to 5%. Before the change every N sat at its
 rail at tt and ss_cold, and the step settled as it did before the
 neutralizer. With N in range the bench reads the settle bench's
-figures within 0.1 us at every corner (22.3, 21.7 and 18.1 us), so the
-settling row after a ramp and a decade's change is the settling row
-itself, and the gate-line loop is what remains.
+figures within 0.05 us at every corner (22.2, 21.7 and 18.1 us in the
+same run), so the settling row after a ramp and a decade's change is
+the settling row itself, and the gate-line loop is what remains. The
+isolating bench reads 6.9, 5.8 and 8.5 us with this revision's
+neutralizer, within 0.2 us of the 6.7, 5.7 and 8.4 us above, and its
+falling outputs undershoot by 2.8, 3.5 and 2.6% against 3.2, 4.1 and
+2.8% on the previous cells (``signoff sim``).

@@ -498,4 +498,4 @@ signoff/chunorm.toml``, extracted core, schematic blocks).
      - The drain neutralizer's DC level was held only by back-to-back diodes. After a supply ramp every node N sat at its rail (0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot), so the neutralizer did nothing, and every settling figure taken from an operating point misstated the state after power-up.
      - serious (settling, reliability)
      - A power-up reset ties the summing node to N until the drains have settled, the gain CA / C2 is 2 so that N stays in range over about three decades of its channel's change, and the diodes and the reset switch share one well on N, so the summing node carries no junction to the substrate (design notes, section 9; failures, entry 28).
-     - settle_history at every corner: neutralizer_range and neutralizer_start met, settling_history within 0.1 us of the settle bench and pending with it.
+     - settle_history at every corner: neutralizer_range 0.30, 0.34 and 0.23 V and neutralizer_start 10, 11 and 9 us, met; settling_history 22.2, 21.7 and 18.2 us, within 0.05 us of the settle bench and pending with it. settling_core 6.9, 5.8 and 8.5 us, met; startup 3.91, 3.38 and 4.52 ms, met.

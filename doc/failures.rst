@@ -535,7 +535,9 @@ sign-off run folders:
   the switch lets go after the drains have settled.
 - The bench's breakpoint pulse first had zero width, and ngspice then
   places no breakpoints, so the step ran on steps of up to 2 us and
-  read 18.8 us at tt against 19.3 us on the final deck.
+  read 18.8 us at tt against 19.3 us with breakpoints 20 ns apart.
+  Breakpoints 40 ns apart read the same within 1 ns in 56% of the
+  time, and the bench keeps them.
 
 Start-up at tt went from 3.08 to 3.74 ms, and at ff_hot from 2.62 to
 4.55 ms. Before, node N rose to its rail during the ramp and pushed
