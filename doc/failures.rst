@@ -539,8 +539,9 @@ sign-off run folders:
   Breakpoints 40 ns apart read the same within 1 ns in 56% of the
   time, and the bench keeps them.
 
-Start-up at tt went from 3.08 to 3.74 ms, and at ff_hot from 2.62 to
-4.55 ms. Before, node N rose to its rail during the ramp and pushed
+Start-up went from 3.08, 3.07 and 2.62 ms to 3.91, 3.38 and 4.52 ms at
+tt, ss_cold and ff_hot (sign-off run). Before, node N rose to its rail
+during the ramp and pushed
 about 0.9 pC through CN into the 1 nA channel's drain, which charged
 it early. The reset holds N on XO, so that charge now comes from the
 channel itself, and at ff_hot the 1 nA output overshoots by 6% at
@@ -548,5 +549,5 @@ channel itself, and at ff_hot the 1 nA output overshoots by 6% at
 place of 0.4 pF brought ff_hot to 2.86 ms, because the neutralizer
 then carries the drain's charge while it settles, but it left N 0.19 V
 above XO, which the bench's history cannot afford. The start-up row
-holds with 0.45 ms to spare at ff_hot and reads 3.86 ms at ff, 70 C,
-1.62 V.
+holds with 0.48 ms to spare at ff_hot and reads 3.86 ms at ff, 70 C,
+1.62 V (``signoff sim``, before the inverters of the reset).
