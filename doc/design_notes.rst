@@ -588,9 +588,10 @@ it and 0.73 V above it, the step moves N by 0.164 to 0.167 V, and the
 leak over 10 us is at most 0.008%.
 
 The table below gives ``settle_history`` before the change (``signoff
-sim``, cells of the previous revision) and after it (sign-off run of
-this revision), both with the core extracted and the other blocks as
-schematics.
+sim`` on the cells of the previous revision, its tt and ss_cold decks
+run again in their folders with the breakpoints 20 ns apart) and after
+it (sign-off run of this revision), both with the core extracted and
+the other blocks as schematics.
 
 ==================================  =================  =================
 Figure (tt, ss_cold, ff_hot)        Before             After

@@ -496,7 +496,8 @@ path of this revision, which was not tried with it.
 
 The bench ``settle_history`` (design notes, section 9) was run before
 any change, on the cells of entry 26 (``signoff sim``, extracted core,
-schematic blocks). After the supply ramp every node N sat at its rail,
+schematic blocks, the tt and ss_cold decks run again in their folders
+once the bench placed its breakpoints). After the supply ramp every node N sat at its rail,
 0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot just
 before the step, and the step settled in 19.3, 17.2 and 23.9 us, since
 the neutralizer did nothing. Its back-to-back diodes hold N's DC level
