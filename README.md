@@ -145,7 +145,7 @@ Two commands set up and check a fresh machine, from the project's root:
 source, extracts the core and merges its fingers, compiles the model,
 runs the tests, then `signoff run` on signoff/chunorm.toml and
 signoff/core.toml side by side, and prints both logs, signoff/pending
-and both verdicts. The last whole run took 23 minutes on 8 cores.
+and both verdicts. The last three whole runs took 23 to 31 minutes on 8 cores.
 
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
