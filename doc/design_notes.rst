@@ -549,7 +549,8 @@ settling time. Three parts now define it:
   the block testbench), once the 1 nA channels' drains have settled,
   so the DC level is the settled one. Without them the slowly rising
   gate left the switch clamping N at PUB plus a threshold until about
-  8 ms. The inverters draw at most 0.5 uA, and only while PUB crosses.
+  8 ms. The inverters draw at most 0.5 uA, and only while PUB crosses
+  (block testbench below, schematic mirror cell).
 - The gain CA / C2 is 2 in place of 4, with CN 1.9 pF, so that N moves
   2 n UT ln 10 per decade of its channel's current (0.17, 0.15 and
   0.19 V at tt, ss_cold and ff_hot). At the settle step's operating
@@ -573,12 +574,15 @@ The diodes and the switch share one n-well on N, which the amplifier
 drives, so SUM carries no junction to the substrate. The kit has no
 n-well-to-substrate diode, so the schematic carries its p-substrate to
 deep n-well junction (16 um2) on N in its place. It leaks 2.9 pA at
-70 C and 1.25 V (10 fA at 27 C), which the amplifier supplies. With
+70 C and 1.25 V (10 fA at 27 C, a plain deck of the junction alone
+behind the ff_hot and tt corner headers), which the amplifier
+supplies. With
 the wells on SUM the same junctions moved N 0.48 V above SUM at the
 ff_hot operating point (failures, entry 28).
 
 The time constants and the leak are from the block testbench
-``benches/blocks/neutralizer.sp``, which hands XO, VC and the gate
+``benches/blocks/neutralizer.sp`` on the schematic mirror cell, which
+hands XO, VC and the gate
 line to ideal sources, steps the gate line by n UT ln 10 and holds it
 for 2 s. It also ramps the supply with the gate line settling 1 ms
 later, and N is on XO at 5 ms at every corner. The same bench was run

@@ -480,8 +480,9 @@ their covering runs.
 Revision 4 of the architecture budgets the gate-line loop and was read
 by a reviewer who had no part in it. Its findings G1 to G5 concern the
 gate-line loop, which this revision does not change, and stay open
-under the settling row in signoff/pending. The table below gives G6,
-which this revision closes, with the run that covers it. Figures are
+with the settling row in signoff/pending. The table below gives each
+finding with the run that covers it, G6 closed by this revision and
+G1 to G5 open. Figures are
 from the sign-off run of this revision (``signoff run
 signoff/chunorm.toml``, extracted core, schematic blocks).
 
@@ -494,6 +495,31 @@ signoff/chunorm.toml``, extracted core, schematic blocks).
      - Severity
      - Fix or reason for none
      - Covering run and result
+   * - G1
+     - The gate-line loop's integrated current error over the step is CD times D's settled change, 1.9 pC at tt (47 mV on 40 pF), worth about 8 us, against 225 fC for a first-order response of 1 us.
+     - serious (settling)
+     - Open. CD times D's change from 25 to 250 nA is to be held to 225 fC at ff_hot by the conveyor of the gate-line loop work.
+     - settle at every corner: 22.2, 21.7 and 18.1 us, missed (pending). A conveyor block bench printing D at 25 and 250 nA is not built yet.
+   * - G2
+     - The 2.5 uA follower slews the 42 pF gate line at 59.5 mV/us at ff_hot, worth about 1.1 us of the step's error by itself.
+     - serious (settling)
+     - Open. A driver with at least 10 uA of pull-down and its pole at 5 Mrad/s or more.
+     - settle at ff_hot: 18.1 us, missed (pending). The driver block bench is not built yet.
+   * - G3
+     - A crossover held flat below 250 nA sits above Min's drain pole, and lifting that pole with a fixed regulator tail costs about 59 uW.
+     - serious (pm_conveyor, power)
+     - Open. The crossover stays proportional to the current below 250 nA, with a fast input regulator whose tail floor falls away above about 600 nA.
+     - loop_conveyor (54.0 degrees or more) and loop_regulator (61.1 degrees or more) at every corner, met with today's loop; power at tt 55.9 uW, met.
+   * - G4
+     - The model's gate-line lag qgate / I holds only while the crossover is proportional to the current.
+     - moderate (model_settle_gap)
+     - Open until the loop changes. The lag is then taken at 25, 250 and 1000 nA.
+     - model bench at tt: model_settle_gap 22.0% and model_agreement 0.81 points, met.
+   * - G5
+     - The mirror's start-up path turns off above about 90 pA, so the 0.33 nA output's last approach runs on a regulator tail of 13 to 48 pA, which set the first schedule cut's 5.73 ms start-up.
+     - serious (startup)
+     - Open. The first schedule cut is to be run with the present mirror cell on startup and startup_zero before any further schedule work.
+     - startup 3.91, 3.38 and 4.52 ms and startup_zero 2.42, 2.52 and 2.29 ms at tt, ss_cold and ff_hot with today's conveyor, met. The schedule cut was not run.
    * - G6
      - The drain neutralizer's DC level was held only by back-to-back diodes. After a supply ramp every node N sat at its rail (0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot), so the neutralizer did nothing, and every settling figure taken from an operating point misstated the state after power-up.
      - serious (settling, reliability)

@@ -112,7 +112,8 @@ crosses at about 0.25 Mrad/s at 250 nA, takes the falling outputs to
 notes, section 9, and doc/failures.rst, entries 16, 18, 20, 25 and 27,
 give the mechanisms and the attempts.
 
-The drain neutralizer works from a real power-up. A reset in each
+The drain neutralizer works from a real power-up (figures from the
+sign-off run, extracted core, schematic blocks). A reset in each
 mirror cell holds its summing node on its output until the drains have
 settled after the supply ramp, and its gain of 2 keeps it in range
 while a channel moves about three decades. The bench settle_history
