@@ -41,7 +41,6 @@ save i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
 + v(xdut.xopen.xmirror3.n) v(xdut.xopen.xmirror4.n)
 + v(xdut.xopen.xmirror1.nt) v(xdut.xopen.xmirror2.nt)
 + v(xdut.xopen.xmirror3.nt) v(xdut.xopen.xmirror4.nt)
-+ v(xdut.xopen.xo1) v(xdut.xopen.xo2) v(xdut.xopen.xo3) v(xdut.xopen.xo4)
 tran 20n 6.08m 0 2u
 wrdata settle.dat i(vout1) i(vout2) i(vout3) i(vout4)
 
