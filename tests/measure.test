@@ -297,6 +297,49 @@ proc write_start {path slow} {
     close $handle
 }
 
+# Three ramps, one of them slow, with the finals of every pattern
+proc write_startup {folder slow_case} {
+    set handle [open [file join $folder startup.final] w]
+    puts $handle "start 0"
+    foreach case {spread one_low one_high} {
+        puts $handle "$case 1e-9 1e-6 1e-6 1e-6"
+        write_start [file join $folder startup_$case.dat] \
+            [expr {$case eq $slow_case ? 1e-3 : 2e-4}]
+    }
+    close $handle
+}
+
+test startup-figure {the slowest pattern is the row, wherever it stands} -body {
+    set result {}
+    foreach slow_case {spread one_low one_high} {
+        set folder [makeDirectory startup_$slow_case]
+        write_startup $folder $slow_case
+        set output [exec tclsh $figures startup $folder]
+        regexp {t_us = ([0-9.e+-]+)} $output -> row
+        regexp "t_${slow_case}_us = (\[0-9.e+-\]+)" $output -> slow
+        lappend result [near $row [expr {1e3 * log(20.0)}] 1e-2] [expr {$row == $slow}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test startup-missing-pattern {a run without one pattern's ramp fails} -setup {
+    set folder [makeDirectory startup_short]
+    write_startup $folder spread
+    file delete [file join $folder startup_one_high.dat]
+} -body {
+    catch {exec tclsh $figures startup $folder}
+} -result 1
+
+test startup-missing-final {a pattern without its final values fails} -setup {
+    set folder [makeDirectory startup_no_final]
+    write_startup $folder spread
+    set handle [open [file join $folder startup.final] w]
+    puts $handle "start 0\nspread 1e-9 1e-6 1e-6 1e-6\none_low 1e-9 1e-6 1e-6 1e-6"
+    close $handle
+} -body {
+    catch {exec tclsh $figures startup $folder}
+} -result 1
+
 test startup-zero-figure {the slower of the two held-off starts, in either order} -setup {
     set first [makeDirectory startup_zero_case]
     write_start [file join $first startup_zero.dat] 1e-3

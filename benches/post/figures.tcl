@@ -169,10 +169,17 @@ switch -- $bench {
         }
     }
     startup {
-        lassign [measure::read_wrdata [data startup.dat] 4] times waves
+        # the slowest of the three input patterns is the row
         set start [lindex [measure::read_rows [data startup.final] start 1] 0 0]
-        set finals [lindex [measure::read_rows [data startup.final] final 4] 0]
-        emit t_us [expr {1e6 * [measure::settle_time $times $waves $start 0.05 $finals]}]
+        set slowest 0.0
+        foreach case {spread one_low one_high} {
+            set finals [lindex [measure::read_rows [data startup.final] $case 4] 0]
+            lassign [measure::read_wrdata [data startup_$case.dat] 4] times waves
+            set time [measure::settle_time $times $waves $start 0.05 $finals]
+            emit t_${case}_us [expr {1e6 * $time}]
+            set slowest [expr {max($slowest, $time)}]
+        }
+        emit t_us [expr {1e6 * $slowest}]
     }
     startup_zero {
         # every cascode held off, then the two smallest channels alone
