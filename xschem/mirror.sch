@@ -266,3 +266,97 @@ C {devices/lab_pin.sym} 3720 830 0 1 {name=l_MSP4_d lab=SPO}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l_MSP4_g lab=SB}
 C {devices/lab_pin.sym} 3720 890 0 1 {name=l_MSP4_s lab=DEAD}
 C {devices/lab_pin.sym} 3720 860 0 1 {name=l_MSP4_b lab=VDD}
+T {power-up assist: until PUB passes an nfet threshold, an OTA holds XO at the regulator's level, and until the reset lets go the regulator tail is tripled, so that a 0.33 nA channel's drain settles in milliseconds} 3100 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1300 0 0 {name=MEWP L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1270 0 1 {name=l_MEWP_t lab=VDD}
+C {devices/lab_pin.sym} 3080 1300 0 0 {name=l_MEWP_g lab=SB}
+C {devices/lab_pin.sym} 3120 1330 0 1 {name=l_MEWP_b2 lab=EW}
+C {devices/lab_pin.sym} 3120 1300 0 1 {name=l_MEWP_b lab=VDD}
+T {tens of picoamperes from the start-up bias} 3160 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1500 0 0 {name=MEWN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1470 0 1 {name=l_MEWN_t lab=EW}
+C {devices/lab_pin.sym} 3080 1500 0 0 {name=l_MEWN_g lab=PUB}
+C {devices/lab_pin.sym} 3120 1530 0 1 {name=l_MEWN_b2 lab=VSS}
+C {devices/lab_pin.sym} 3120 1500 0 1 {name=l_MEWN_b lab=VSS}
+T {EW falls as PUB passes about 0.35 V, 1.5 ms after the ramp at tt} 3160 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 1300 0 0 {name=MEBP L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 1270 0 1 {name=l_MEBP_t lab=VDD}
+C {devices/lab_pin.sym} 3680 1300 0 0 {name=l_MEBP_g lab=EW}
+C {devices/lab_pin.sym} 3720 1330 0 1 {name=l_MEBP_b2 lab=EWB}
+C {devices/lab_pin.sym} 3720 1300 0 1 {name=l_MEBP_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1500 0 0 {name=MEBN L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 1470 0 1 {name=l_MEBN_t lab=EWB}
+C {devices/lab_pin.sym} 3680 1500 0 0 {name=l_MEBN_g lab=EW}
+C {devices/lab_pin.sym} 3720 1530 0 1 {name=l_MEBN_b2 lab=VSS}
+C {devices/lab_pin.sym} 3720 1500 0 1 {name=l_MEBN_b lab=VSS}
+T {EWB for the output switch} 3760 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 1300 0 0 {name=MID L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 1270 0 1 {name=l_MID_t lab=VDD}
+C {devices/lab_pin.sym} 4280 1300 0 0 {name=l_MID_g lab=K}
+C {devices/lab_pin.sym} 4320 1330 0 1 {name=l_MID_b2 lab=K}
+C {devices/lab_pin.sym} 4320 1300 0 1 {name=l_MID_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 1300 0 0 {name=MIM L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4920 1270 0 1 {name=l_MIM_t lab=VDD}
+C {devices/lab_pin.sym} 4880 1300 0 0 {name=l_MIM_g lab=K}
+C {devices/lab_pin.sym} 4920 1330 0 1 {name=l_MIM_b2 lab=O}
+C {devices/lab_pin.sym} 4920 1300 0 1 {name=l_MIM_b lab=VDD}
+T {matched to MID} 4960 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1500 0 0 {name=MIR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 1470 0 1 {name=l_MIR_t lab=K}
+C {devices/lab_pin.sym} 4280 1500 0 0 {name=l_MIR_g lab=VC}
+C {devices/lab_pin.sym} 4320 1530 0 1 {name=l_MIR_b2 lab=TI}
+C {devices/lab_pin.sym} 4320 1500 0 1 {name=l_MIR_b lab=VSS}
+T {matched to MR} 4360 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 1500 0 0 {name=MIA L=1 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4920 1470 0 1 {name=l_MIA_t lab=O}
+C {devices/lab_pin.sym} 4880 1500 0 0 {name=l_MIA_g lab=XG}
+C {devices/lab_pin.sym} 4920 1530 0 1 {name=l_MIA_b2 lab=TI}
+C {devices/lab_pin.sym} 4920 1500 0 1 {name=l_MIA_b lab=VSS}
+T {68 times MIR at equal currents, near the regulator pair's density ratio of 64; 17 fingers read 4.1 ms at ss, 0 C on the start-up bench and 16 fingers 4.3 ms at tt} 4960 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1700 0 0 {name=MIEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 1670 0 1 {name=l_MIEN_t lab=TI}
+C {devices/lab_pin.sym} 4280 1700 0 0 {name=l_MIEN_g lab=EW}
+C {devices/lab_pin.sym} 4320 1730 0 1 {name=l_MIEN_b2 lab=TIM}
+C {devices/lab_pin.sym} 4320 1700 0 1 {name=l_MIEN_b lab=VSS}
+T {OTA on while EW is high} 4360 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1900 0 0 {name=MILIM L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 1870 0 1 {name=l_MILIM_t lab=TIM}
+C {devices/lab_pin.sym} 4280 1900 0 0 {name=l_MILIM_g lab=VBN}
+C {devices/lab_pin.sym} 4320 1930 0 1 {name=l_MILIM_b2 lab=TIB}
+C {devices/lab_pin.sym} 4320 1900 0 1 {name=l_MILIM_b lab=VSS}
+T {clamp near 10 nA, as MLIM} 4360 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 2100 0 0 {name=MIT L=1 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 2070 0 1 {name=l_MIT_t lab=TIB}
+C {devices/lab_pin.sym} 4280 2100 0 0 {name=l_MIT_g lab=IN}
+C {devices/lab_pin.sym} 4320 2130 0 1 {name=l_MIT_b2 lab=VSS}
+C {devices/lab_pin.sym} 4320 2100 0 1 {name=l_MIT_b lab=VSS}
+T {about six times M1 (a short device carries about a third of its W/L ratio), so the OTA's transconductance is about twice the cascode's; short, so that its gate adds little to IN, where 480 um2 slowed the mirror by 2 us} 4360 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 1800 0 0 {name=MIS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4920 1770 0 1 {name=l_MIS_t lab=O}
+C {devices/lab_pin.sym} 4880 1800 0 0 {name=l_MIS_g lab=EWB}
+C {devices/lab_pin.sym} 4920 1830 0 1 {name=l_MIS_b2 lab=XO}
+C {devices/lab_pin.sym} 4920 1800 0 1 {name=l_MIS_b lab=VC}
+T {output switch in a well on VC: off, it leaves XO only a junction biased by the drain offset} 4960 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 1300 0 0 {name=MBS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 1270 0 1 {name=l_MBS_t lab=limit}
+C {devices/lab_pin.sym} 5480 1300 0 0 {name=l_MBS_g lab=PUN}
+C {devices/lab_pin.sym} 5520 1330 0 1 {name=l_MBS_b2 lab=BB}
+C {devices/lab_pin.sym} 5520 1300 0 1 {name=l_MBS_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 1500 0 0 {name=MTB L=2 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 1470 0 1 {name=l_MTB_t lab=BB}
+C {devices/lab_pin.sym} 5480 1500 0 0 {name=l_MTB_g lab=IN}
+C {devices/lab_pin.sym} 5520 1530 0 1 {name=l_MTB_b2 lab=VSS}
+C {devices/lab_pin.sym} 5520 1500 0 1 {name=l_MTB_b lab=VSS}
+T {about twice MT, so the tail is three sevenths of the channel current until the reset lets go} 5560 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 1800 0 0 {name=MIG L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 1770 0 1 {name=l_MIG_t lab=XO}
+C {devices/lab_pin.sym} 5480 1800 0 0 {name=l_MIG_g lab=EWB}
+C {devices/lab_pin.sym} 5520 1830 0 1 {name=l_MIG_b2 lab=XG}
+C {devices/lab_pin.sym} 5520 1800 0 1 {name=l_MIG_b lab=VC}
+T {gate switch: off, MIA's gate capacitance stays off XO, which the neutralizer does not cancel} 5560 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 2000 0 0 {name=MIGD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 1970 0 1 {name=l_MIGD_t lab=XG}
+C {devices/lab_pin.sym} 5480 2000 0 0 {name=l_MIGD_g lab=EWB}
+C {devices/lab_pin.sym} 5520 2030 0 1 {name=l_MIGD_b2 lab=VSS}
+C {devices/lab_pin.sym} 5520 2000 0 1 {name=l_MIGD_b lab=VSS}
+T {holds MIA off} 5560 1990 0 0 0.2 0.2 {}
