@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 4320 1500 0 1 {name=l_MIR_b lab=VSS}
 T {matched to MR} 4360 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 1500 0 0 {name=MIA L=1 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 1470 0 1 {name=l_MIA_t lab=O}
-C {devices/lab_pin.sym} 4880 1500 0 0 {name=l_MIA_g lab=XG}
+C {devices/lab_pin.sym} 4880 1500 0 0 {name=l_MIA_g lab=O}
 C {devices/lab_pin.sym} 4920 1530 0 1 {name=l_MIA_b2 lab=TI}
 C {devices/lab_pin.sym} 4920 1500 0 1 {name=l_MIA_b lab=VSS}
 T {68 times MIR at equal currents, near the regulator pair's density ratio of 64; 17 fingers read 4.1 ms at ss, 0 C on the start-up bench and 16 fingers 4.3 ms at tt} 4960 1490 0 0 0.2 0.2 {}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 4920 1770 0 1 {name=l_MIS_t lab=O}
 C {devices/lab_pin.sym} 4880 1800 0 0 {name=l_MIS_g lab=EWB}
 C {devices/lab_pin.sym} 4920 1830 0 1 {name=l_MIS_b2 lab=XO}
 C {devices/lab_pin.sym} 4920 1800 0 1 {name=l_MIS_b lab=VC}
-T {output switch in a well on VC: off, it leaves XO only a junction biased by the drain offset} 4960 1790 0 0 0.2 0.2 {}
+T {output switch in a well on VC, the one junction that the assist leaves on XO} 4960 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 1300 0 0 {name=MBS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5520 1270 0 1 {name=l_MBS_t lab=limit}
 C {devices/lab_pin.sym} 5480 1300 0 0 {name=l_MBS_g lab=PUN}
@@ -348,15 +348,9 @@ C {devices/lab_pin.sym} 5480 1500 0 0 {name=l_MTB_g lab=IN}
 C {devices/lab_pin.sym} 5520 1530 0 1 {name=l_MTB_b2 lab=VSS}
 C {devices/lab_pin.sym} 5520 1500 0 1 {name=l_MTB_b lab=VSS}
 T {about twice MT, so the tail is three sevenths of the channel current until the reset lets go} 5560 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5500 1800 0 0 {name=MIG L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5520 1770 0 1 {name=l_MIG_t lab=XO}
-C {devices/lab_pin.sym} 5480 1800 0 0 {name=l_MIG_g lab=EWB}
-C {devices/lab_pin.sym} 5520 1830 0 1 {name=l_MIG_b2 lab=XG}
-C {devices/lab_pin.sym} 5520 1800 0 1 {name=l_MIG_b lab=VC}
-T {gate switch: off, MIA's gate capacitance stays off XO, which the neutralizer does not cancel} 5560 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5500 2000 0 0 {name=MIGD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5520 1970 0 1 {name=l_MIGD_t lab=XG}
-C {devices/lab_pin.sym} 5480 2000 0 0 {name=l_MIGD_g lab=EWB}
-C {devices/lab_pin.sym} 5520 2030 0 1 {name=l_MIGD_b2 lab=VSS}
-C {devices/lab_pin.sym} 5520 2000 0 1 {name=l_MIGD_b lab=VSS}
-T {holds MIA off} 5560 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 1800 0 0 {name=MIO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 1770 0 1 {name=l_MIO_t lab=VC}
+C {devices/lab_pin.sym} 5480 1800 0 0 {name=l_MIO_g lab=EW}
+C {devices/lab_pin.sym} 5520 1830 0 1 {name=l_MIO_b2 lab=O}
+C {devices/lab_pin.sym} 5520 1800 0 1 {name=l_MIO_b lab=VC}
+T {holds O at VC while the OTA is off, so that the switch sees only the drain offset} 5560 1790 0 0 0.2 0.2 {}
