@@ -141,7 +141,8 @@ by 2 n UT ln 3000 over that range. In ``benches/blocks/mirror.sp``
 to 1 uA, and Y at 1 uA is 0.553 to 0.626 V. About 0.3 points of the
 0.33 nA error is gbmin on MC2's drain.
 
-Each mirror cell also holds a drain neutralizer and a start-up path.
+Each mirror cell also holds a drain neutralizer, a start-up path and a
+power-up assist.
 The neutralizer keeps the charge of the output device's drain node XO
 out of the output when VC moves. The capacitance from XO to the gate
 line is about 5 pF (the output device's overlap and the drawn wiring).
@@ -166,6 +167,34 @@ the path's current at every pattern through zero-volt sources in the
 top netlist (row start_path), and the bench ``startup_zero`` starts the
 whole circuit once with every output cascode held off and once with
 the two smallest channels held off (row startup_zero).
+
+A power-up assist brings the output drain of a channel at a few
+hundred picoamperes into place after a supply ramp. The regulator's
+capacitor CR holds RO - G, which settles at 0.37 to 0.49 V over the
+corners and within about 20 mV of that for every channel current, but
+starts each power-up at 0 V. With a tail of a seventh of a 0.33 nA
+output the regulator moves it by a few tens of millivolts per
+millisecond, and its loop crosses near 70 Hz there, so any drain error
+left after the ramp costs milliseconds. The assist has two parts:
+
+- An OTA (pair MIR and MIA at a density ratio of 68, near the
+  regulator pair's 64, with a tail of about six times the channel
+  current clamped near 10 nA) holds XO at the regulator's level with a
+  transconductance of about twice the cascode's. It runs while node
+  EW is high, until PUB passes an nfet threshold, 0.9, 1.6 and 2.4 ms
+  after the ramp at ff_hot, tt and ss_cold. Off, its switches leave on
+  XO only a small junction in a well on VC.
+- A second tail device, enabled by the reset signal PUN, triples the
+  regulator's tail until the drain neutralizer's reset lets go.
+
+While the OTA runs, its proportional current damps the loop, so the
+tripled tail is stable and the drain arrives within a few millivolts
+before the OTA turns off. The assist draws nothing once PUB is up, so
+every bench that starts from an operating point sees the cell as
+before. The levels and times in this subsection come from plain decks
+made from the start-up bench's run folders (``signoff sim``), and the
+crossover from ``loop_regulator`` at tt, all with the core extracted
+and the other blocks as schematics.
 
 5. Drawn core and Itot source
 =============================
@@ -252,23 +281,30 @@ source extracted and the other blocks as schematics.
 ================================  ===========  ===========  ===========
 Figure                            tt           ss_cold      ff_hot
 ================================  ===========  ===========  ===========
-Settling, 25 to 250 nA            22.2 us      21.7 us      18.1 us
-Falling outputs alone             22.2 us      21.7 us      16.7 us
-Stepped output alone              15.8 us      14.8 us      18.1 us
+Settling, 25 to 250 nA            22.2 us      21.8 us      18.2 us
+Falling outputs alone             22.2 us      21.8 us      16.8 us
+Stepped output alone              15.9 us      14.9 us      18.2 us
 Step back, 250 to 25 nA           54.0 us      47.8 us      65.7 us
-Isolating bench (settling_core)   6.9 us       5.8 us       8.5 us
-Settling after a ramp and history 22.2 us      21.7 us      18.2 us
-Start-up                          3.91 ms      3.38 ms      4.52 ms
-Start-up from zero current        2.42 ms      2.52 ms      2.29 ms
+Isolating bench (settling_core)   7.0 us       5.9 us       8.7 us
+Settling after a ramp and history 22.3 us      21.8 us      18.2 us
+Start-up                          3.98 ms      3.78 ms      3.09 ms
+Start-up from zero current        2.43 ms      2.53 ms      2.28 ms
 Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
 Recovery in the steps bench       2.49 ms      2.27 ms      3.07 ms
 ================================  ===========  ===========  ===========
 
 Settling is the one binding row that stays missed, and the project's
 row settling_history with it. Section 9 gives their mechanisms, and
-failures entries 16, 18, 20, 25 and 27 the attempts. Start-up grew
-from 3.08, 3.07 and 2.62 ms with the drain neutralizer's power-up reset
-(failures, entry 28), and the recovery in the steps bench fell from
+failures entries 16, 18, 20, 25 and 27 the attempts. The start-up
+bench ramps the supply from 0 V to VDD in 10 us with the detector
+sinks and VREF present from the start, once for each of the input
+patterns (1, 10, 100, 1000), (1, 1000, 1000, 1000) and (1000, 1, 1, 1)
+nA, and its row takes the slowest. The power-up assist (section 4)
+brings the slowest pattern to 3.98, 3.78 and 3.09 ms at tt, ss_cold
+and ff_hot, and the 0.33 nA output of the second pattern to 3.98, 3.65
+and 2.92 ms (failures, entry 29). A 1 us ramp whose detector currents
+rise with the supply is not covered, because gate line 1 then creeps
+for milliseconds at 1 nA. The recovery in the steps bench fell from
 7.21, 7.13 and 5.38 ms with its gain of 2. The gate-line crossover was
 not measured again, since the conveyor did not change.
 
@@ -287,11 +323,12 @@ Total                        55.9 uW
 ===========================  ========
 
 The four mirror cells hold the mirrors, their output regulators, the
-drain neutralizers (3.5 uW) and the start-up paths. The mismatch run
-(sign-off run, 30 samples, seed fixed, extracted core with its fingers
-merged) gives a share sigma of 1.12 to 1.36% over the four outputs.
-The draws moved from 1.24 to 1.48% because the mirror cell's new
-devices take draws of their own.
+drain neutralizers (3.5 uW), the start-up paths and the power-up
+assists, which draw nothing once PUB is up. The mismatch run (sign-off
+run, 30 samples, seed fixed, extracted core with its fingers merged)
+gives a share sigma of 1.21 to 1.35% over the four outputs. Every device
+that the mirror cell gains takes draws of its own, which moves these
+figures by a few hundredths of a point.
 
 8. Behavioural model
 ====================

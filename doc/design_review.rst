@@ -499,29 +499,50 @@ signoff/chunorm.toml``, extracted core, schematic blocks).
      - The gate-line loop's integrated current error over the step is CD times D's settled change, 1.9 pC at tt (47 mV on 40 pF), worth about 8 us, against 225 fC for a first-order response of 1 us.
      - serious (settling)
      - Open. CD times D's change from 25 to 250 nA is to be held to 225 fC at ff_hot by the conveyor of the gate-line loop work.
-     - settle at every corner: 22.2, 21.7 and 18.1 us, missed (pending). A conveyor block bench printing D at 25 and 250 nA is not built yet.
+     - settle at every corner: 22.2, 21.8 and 18.2 us, missed (pending). A conveyor block bench printing D at 25 and 250 nA is not built yet.
    * - G2
      - The 2.5 uA follower slews the 42 pF gate line at 59.5 mV/us at ff_hot, worth about 1.1 us of the step's error by itself.
      - serious (settling)
      - Open. A driver with at least 10 uA of pull-down and its pole at 5 Mrad/s or more.
-     - settle at ff_hot: 18.1 us, missed (pending). The driver block bench is not built yet.
+     - settle at ff_hot: 18.2 us, missed (pending). The driver block bench is not built yet.
    * - G3
      - A crossover held flat below 250 nA sits above Min's drain pole, and lifting that pole with a fixed regulator tail costs about 59 uW.
      - serious (pm_conveyor, power)
      - Open. The crossover stays proportional to the current below 250 nA, with a fast input regulator whose tail floor falls away above about 600 nA.
-     - loop_conveyor (54.0 degrees or more) and loop_regulator (61.1 degrees or more) at every corner, met with today's loop; power at tt 55.9 uW, met.
+     - loop_conveyor (54.0 degrees or more) and loop_regulator (60.5 degrees or more) at every corner, met with today's loop; power at tt 55.9 uW, met.
    * - G4
      - The model's gate-line lag qgate / I holds only while the crossover is proportional to the current.
      - moderate (model_settle_gap)
      - Open until the loop changes. The lag is then taken at 25, 250 and 1000 nA.
-     - model bench at tt: model_settle_gap 22.0% and model_agreement 0.81 points, met.
+     - model bench at tt: model_settle_gap 21.3% and model_agreement 0.82 points, met.
    * - G5
      - The mirror's start-up path turns off above about 90 pA, so the 0.33 nA output's last approach runs on a regulator tail of 13 to 48 pA, which set the first schedule cut's 5.73 ms start-up.
      - serious (startup)
      - Open. The first schedule cut is to be run with the present mirror cell on startup and startup_zero before any further schedule work.
-     - startup 3.91, 3.38 and 4.52 ms and startup_zero 2.42, 2.52 and 2.29 ms at tt, ss_cold and ff_hot with today's conveyor, met. The schedule cut was not run.
+     - startup, three input patterns, 3.98, 3.78 and 3.09 ms and startup_zero 2.43, 2.53 and 2.28 ms at tt, ss_cold and ff_hot with today's conveyor, met. The schedule cut was not run.
    * - G6
      - The drain neutralizer's DC level was held only by back-to-back diodes. After a supply ramp every node N sat at its rail (0.4 mV, 0.01 mV and 18 mV below VDD at tt, ss_cold and ff_hot), so the neutralizer did nothing, and every settling figure taken from an operating point misstated the state after power-up.
      - serious (settling, reliability)
      - A power-up reset ties the summing node to N until the drains have settled, the gain CA / C2 is 2 so that N stays in range over about three decades of its channel's change, and the diodes and the reset switch share one well on N, so the summing node carries no junction to the substrate (design notes, section 9; failures, entry 28).
-     - settle_history at every corner: neutralizer_range 0.30, 0.34 and 0.23 V and neutralizer_start 10, 11 and 9 us, met; settling_history 22.2, 21.7 and 18.2 us, within 0.05 us of the settle bench and pending with it. settling_core 6.9, 5.8 and 8.5 us, met; startup 3.91, 3.38 and 4.52 ms, met.
+     - settle_history at every corner: neutralizer_range 0.29, 0.33 and 0.22 V and neutralizer_start 10, 12 and 9 us, met; settling_history 22.3, 21.8 and 18.2 us, within 0.05 us of the settle bench and pending with it. settling_core 7.0, 5.9 and 8.7 us, met.
+
+11. Start-up with one output at 0.33 nA
+=======================================
+
+The start-up bench's pattern of one input at 1 nA and three at 1 uA
+found the case below (sign-off run, extracted core, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - S1
+     - Inputs (1, 1000, 1000, 1000) nA: the 0.33 nA output's regulator slewed its cascode gate on tens of pA, 12.0 ms at tt.
+     - serious (startup)
+     - Power-up assist in the mirror cell.
+     - startup, three patterns: 3.98, 3.78 and 3.09 ms, met.

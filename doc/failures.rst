@@ -552,3 +552,80 @@ then carries the drain's charge while it settles, but it left N 0.19 V
 above XO, which the bench's history cannot afford. The start-up row
 holds with 0.48 ms to spare at ff_hot and reads 3.86 ms at ff, 70 C,
 1.62 V (``signoff sim``, before the inverters of the reset).
+
+29. Start-up with one output at 0.33 nA
+========================================
+
+With inputs of (1, 1000, 1000, 1000) nA the start-up bench read
+12.0 ms at tt (``signoff sim`` on the cells of entry 28, extracted
+core, schematic blocks). Output 1, at 0.33 nA, sat 50 to 58% low from
+2 to 5 ms. The output regulator's capacitor CR holds
+RO - G, which must reach 0.44 V at tt, but it starts every power-up at
+0 V. While the conveyors wake, the gate lines and VC dip for about
+20 us, and with RO - G near zero the cascode drains XO, which sat
+0.26 V below its level at 0.2 ms. From there a tail of a seventh of a
+0.15 to 0.33 nA output moved RO at about 35 mV/ms.
+
+The attempts below were plain decks made from the bench's run folders,
+with the schematic mirror cell and the extracted core, on that pattern
+at tt unless a corner is named:
+
+- A larger regulator tail alone, two to five times the fraction or an
+  extra 0.3 to 20 nA sink: RO wound up to VDD while XO rose on the
+  0.33 nA of the output device, 7.4 ms or more.
+- An ideal current of 2 to 10 nA into XO, decaying over 0.2 to 1 ms:
+  the charge left through the cascode, XO fell back when the current
+  stopped, 7.2 ms or more.
+- RO held at G plus its settled RO - G by an ideal source: 2.6 and
+  4.6 ms for errors of -11 and +11 mV released at 1.5 ms, 5.6 and
+  6.4 ms for -20 and -40 mV, and 4.8 to 5.8 ms for any error released
+  20 to 100 us after the ramp. The settled RO - G is 0.44, 0.37 and
+  0.49 V at tt, ss_cold and ff_hot, and a replica of hvt and lvt pfets
+  missed it by 80 to 100 mV at ff_hot, where the cascode sits at a VSG
+  of -0.47 V.
+- The output cascode held off until 0.2 to 2 ms: RO overshot below its
+  level on the start-up path's 10 nA tail, 6.8 ms or more.
+- An ideal start-up current of 10 to 100 nA into every input, decaying:
+  4.4 ms at best.
+- An ideal transconductance of 20 nS from VC - n UT ln 64 into XO
+  with the regulator tail tripled read 1.0 ms, and 4.8 to 6.0 ms with
+  10 nS or a doubled tail. This became the power-up assist (design
+  notes, section 4).
+
+The assist met these while it was built:
+
+- The OTA's tail copy of W 60 um at L 8 um read 3.1, 3.2 and 3.4 ms
+  at tt, ss_cold and ff_hot, but its 480 um2 of gate on the mirror
+  input slowed the mirror, and settling_core rose from 6.88 to 9.33 us
+  at tt (``signoff sim``). With MIA's gate on XO only through a switch
+  it read 9.06 us, with W 40 um at L 4 um 7.52 us, and with W 25 um at
+  L 1 um 6.98 us. A short copy carries about a third of its W/L ratio
+  relative to M1.
+- The same copy with its gate switched onto the mirror input only while
+  the OTA ran: 7.1 ms at ss_cold.
+- A fixed OTA tail of about 5 nA from VBN: 4.6 ms at tt.
+- The OTA balances about 1 to 5 mV from the regulator pair, and the
+  offset moves with the corner. With the tail copy at W 40 um and
+  L 4 um, MIA of 15, 16, 17 and 18 fingers read 4.7, 4.3, 2.5 and
+  1.7 ms at tt and 4.6, 4.2, 4.1 and 4.2 ms at ss_cold. It has 17, and
+  with the tail copy at W 25 um and L 1 um the bench read 3.94, 4.15
+  and 3.12 ms on this pattern (``signoff sim``).
+- The regulator's extra tail ended with the OTA: 4.3 ms at ff_hot
+  against 3.7 ms when it lasts until the reset lets go. Four times the
+  tail read 6.0 ms at ss_cold and twice 5.2 ms at tt.
+- MIA's gate behind a switch of its own, pulled to VSS while the OTA
+  is off, read 7.12% at ff_hot on the stretch row share_300pA_hot,
+  against 6.58% without the assist (``signoff sim`` of share_low at
+  70 C), because each junction on XO adds the simulator's gmin across
+  the drain offset. With MIA's gate on the OTA's own output behind the
+  one output switch it reads 6.81%, and the bench reads 3.98, 3.78
+  and 3.09 ms.
+
+A 1 us supply ramp whose detector currents rise with the supply still
+misses the row: 10.9, 6.4 and 7.1 ms at tt, ss_cold and ff_hot with
+(1, 1000, 1000, 1000) nA and 10.6, 6.0 and 6.8 ms with (1, 10, 100,
+1000) nA, against 12 ms or more and 9.7 ms before the assist at tt and
+ff_hot on the first pattern (plain decks made from the bench's run
+folders). There the late output is high, because gate line 1 creeps
+by about 30 mV between 1 and 8 ms at ff_hot while the conveyor's
+integrator settles at 1 nA, which the assist does not reach.

@@ -50,18 +50,18 @@ same run in full.
 |---|---|---|---|---|---|
 | share_typ | 3% at tt | 2.96% | | | met |
 | share_corners | 5% | 2.96% | 3.94% | 2.05% | met |
-| mismatch_out1 to 4 | sigma 3% | 1.12 to 1.36% | | | met |
+| mismatch_out1 to 4 | sigma 3% | 1.21 to 1.35% | | | met |
 | function_typ | 3% at tt | 2.91% | | | met |
 | function_corners | 5% | 2.91% | 3.83% | 2.06% | met |
 | rssi_linearity | 1 dB | 0.14 dB | 0.19 dB | 0.10 dB | met |
-| settling | 10 us | 22.2 us | 21.7 us | 18.1 us | missed |
+| settling | 10 us | 22.2 us | 21.8 us | 18.2 us | missed |
 | pm_buffer | 55 deg | 72.1 | 77.1 | 67.6 | met |
 | pm_conveyor | 45 deg | 56.2 | 56.7 | 54.0 | met |
 | pm_rail | 45 deg | 61.8 | 66.7 | 56.0 | met |
-| startup | 5 ms | 3.91 ms | 3.38 ms | 4.52 ms | met |
+| startup | 5 ms | 3.98 ms | 3.78 ms | 3.09 ms | met |
 | power | 65 uW at tt | 55.9 uW | | | met |
-| model_agreement | 1.5 points at tt | 0.81 | | | met (model) |
-| share_300pA_hot (stretch, 70 C) | 5% | 5.8% | 5.0% | 6.6% | missed |
+| model_agreement | 1.5 points at tt | 0.82 | | | met (model) |
+| share_300pA_hot (stretch, 70 C) | 5% | 6.1% | 5.3% | 6.8% | missed |
 | rssi_wide (stretch) | 1 dB | 0.18 dB | 0.24 dB | 0.12 dB | met |
 
 share_typ holds with 0.04 points to spare. Its worst case, (1, 1, 50,
@@ -76,22 +76,22 @@ for the datasheet.
 | d_above_in (D above IN) | 0.32 V | 0.41 V | 0.46 V | 0.36 V | met |
 | rail_m1_saturated (VSD of M1) | 0.1 V | 1.12 V | 0.94 V | 1.30 V | met |
 | d_window (input cascode margin) | 0.1 V | 0.42 V | 0.19 V | 0.64 V | met |
-| pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 65.9 | 70.1 | 61.1 | met |
-| drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.29 mV | 8.8 mV | missed at ff_hot |
-| settling_core (settle step, gate line 4 held at its final level) | 10 us | 6.9 us | 5.8 us | 8.5 us | met |
-| settling_history (settle step after a supply ramp and a decade's change) | 10 us | 22.2 us | 21.7 us | 18.2 us | missed |
-| neutralizer_range (each drain neutralizer's margin before that step) | 0.1 V | 0.30 V | 0.34 V | 0.23 V | met |
+| pm_regulator (both drain regulators, 0.3 nA to 1 uA) | 45 deg | 65.8 | 70.1 | 60.5 | met |
+| drain_levels (spread of each regulated drain row) | 5 mV | 0.59 mV | 1.29 mV | 8.7 mV | missed at ff_hot |
+| settling_core (settle step, gate line 4 held at its final level) | 10 us | 7.0 us | 5.9 us | 8.7 us | met |
+| settling_history (settle step after a supply ramp and a decade's change) | 10 us | 22.3 us | 21.8 us | 18.2 us | missed |
+| neutralizer_range (each drain neutralizer's margin before that step) | 0.1 V | 0.29 V | 0.33 V | 0.22 V | met |
 | neutralizer_start (neutralizers in range after the supply ramp) | 5 ms | 0.010 ms | 0.011 ms | 0.009 ms | met |
-| startup_zero (start from every output cascode off) | 5 ms | 2.42 ms | 2.52 ms | 2.29 ms | met |
+| startup_zero (start from every output cascode off) | 5 ms | 2.43 ms | 2.53 ms | 2.28 ms | met |
 | start_path (start-up path current, every share pattern) | 1 pA | 0.022 pA | 0.002 pA | 0.40 pA | met |
-| model_settle_gap (model against transistors, settle step) | 25% at tt | 22.0% | | | met (model) |
+| model_settle_gap (model against transistors, settle step) | 25% at tt | 21.3% | | | met (model) |
 | share_offsets (systematic offset, inputs 100 nA) | 1% | 0.00% | 0.00% | 0.00% | met |
 | rssi_slope, rssi_slope_temps (tt at 0, 27, 70 C) | -120 to -60 mV | -79.4, -87.1, -99.3 | | | met |
-| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.72%, 2.09% | | met |
+| share_ss_warm (ss, 1.62 V, 40 and 70 C) | 5% | | 2.72%, 2.08% | | met |
 
 The drawn core's own configuration, `signoff run signoff/core.toml`,
 holds core_share_typ on Magic's netlist of the core and Itot source
-at tt (2.61% against 3%) and share_offsets at every corner (0.00%),
+at tt (2.60% against 3%) and share_offsets at every corner (0.00%),
 with DRC clean, LVS matched and all three planted faults caught. The
 drawn core takes 0.146 mm2 and the Itot source 0.0035 mm2, for
 0.066 mm2 of translinear gate.
@@ -103,12 +103,12 @@ with their regulators and drain neutralizers and 5.0 uW of buffer.
 
 Settling stays missed. With gate line 4 held at its final level from
 the step (row settling_core, the isolating bench) every output settles
-in 6.9, 5.8 and 8.5 us, because the mirror cell's drain neutralizer
+in 7.0, 5.9 and 8.7 us, because the mirror cell's drain neutralizer
 keeps the charge of each output device's drain out of its output. On
 the whole circuit the gate-line loop of the stepped channel, which
 crosses at about 0.25 Mrad/s at 250 nA, takes the falling outputs to
-22.2, 21.7 and 16.7 us and the stepped output to 15.8, 14.8 and
-18.1 us. The step back from 250 to 25 nA takes 48 to 66 us. Design
+22.2, 21.8 and 16.8 us and the stepped output to 15.9, 14.9 and
+18.2 us. The step back from 250 to 25 nA takes 48 to 66 us. Design
 notes, section 9, and doc/failures.rst, entries 16, 18, 20, 25 and 27,
 give the mechanisms and the attempts.
 
@@ -121,10 +121,21 @@ ramps the supply, moves the inputs from (1000, 1, 1, 1) nA to 25 nA
 and then steps IN4 to 250 nA. Every neutralizer is in range from
 about 10 us after the ramp, and the step settles within 0.05 us of the
 settle bench at every corner, so settling_history stands open with
-settling. Start-up now takes 3.91, 3.38 and 4.52 ms against 3.08,
-3.07 and 2.62 ms before, because the neutralizer no longer rises to
-its rail during the ramp and so no longer pushes charge into the 1 nA
-channel's drain (doc/failures.rst, entry 28).
+settling.
+
+Start-up is timed from a supply ramp of 0 V to VDD in 10 us, with the
+detector sinks and VREF present from the start, for the input
+patterns (1, 10, 100, 1000), (1, 1000, 1000, 1000) and (1000, 1, 1, 1)
+nA. Every output is within 5% of its final value after 3.98, 3.78 and
+3.09 ms at tt, ss_cold and ff_hot for the slowest pattern (sign-off
+run, extracted core, schematic blocks). A power-up assist in each
+mirror cell holds the output drain at its regulated level for the
+first 0.9 to 2.4 ms and triples the drain regulator's tail until the
+neutralizer's reset lets go, so that a 0.33 nA output no longer waits
+on a regulator tail of tens of picoamperes (design notes, section 4;
+doc/failures.rst, entry 29). A 1 us ramp whose detector currents rise
+with the supply misses the 5 ms row, because gate line 1 then creeps
+for milliseconds at 1 nA.
 
 The model's long sweep (`make sweep-long`, outside CI, 50 000
 fixed-seed patterns a corner) is recorded in doc/records and in the
@@ -146,7 +157,7 @@ Two commands set up and check a fresh machine, from the project's root:
 source, extracts the core and merges its fingers, compiles the model,
 runs the tests, then `signoff run` on signoff/chunorm.toml and
 signoff/core.toml side by side, and prints both logs, signoff/pending
-and both verdicts. The last three whole runs took 23 to 31 minutes on 8 cores.
+and both verdicts. The last whole run took 25 minutes on 8 cores.
 
 Other targets: `make corners`, `make mc SEED=7`, `make gmid` (device
 sweep), `make layout`, `make lvs` and `make pex` (`signoff extract` of
