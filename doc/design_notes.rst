@@ -191,10 +191,12 @@ While the OTA runs, its proportional current damps the loop, so the
 tripled tail is stable and the drain arrives within a few millivolts
 before the OTA turns off. The assist draws nothing once PUB is up, so
 every bench that starts from an operating point sees the cell as
-before. The levels and times in this subsection come from plain decks
-made from the start-up bench's run folders (``signoff sim``), and the
-crossover from ``loop_regulator`` at tt, all with the core extracted
-and the other blocks as schematics.
+before. At the crossings the start-up bench reads 3.88 ms at ff, 70 C,
+1.62 V, 2.97 ms at ss, 70 C, 1.62 V, and 4.13 and 3.02 ms at tt, 0 and
+70 C (``signoff sim``). The other levels and times in this subsection
+come from plain decks made from the start-up bench's run folders
+(``signoff sim``), and the crossover from ``loop_regulator`` at tt,
+all with the core extracted and the other blocks as schematics.
 
 5. Drawn core and Itot source
 =============================

@@ -622,7 +622,7 @@ The assist met these while it was built:
   and 3.09 ms.
 
 A 1 us supply ramp whose detector currents rise with the supply still
-misses the row: 10.9, 6.4 and 7.1 ms at tt, ss_cold and ff_hot with
+misses the row: 11.1, 6.5 and 7.1 ms at tt, ss_cold and ff_hot with
 (1, 1000, 1000, 1000) nA and 10.6, 6.0 and 6.8 ms with (1, 10, 100,
 1000) nA, against 12 ms or more and 9.7 ms before the assist at tt and
 ff_hot on the first pattern (plain decks made from the bench's run
