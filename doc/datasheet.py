@@ -27,6 +27,15 @@ POWER_BUDGET_UW = 55.0
 PLOT_SIZE = (6.0, 4.0)
 PLOT_DPI = 100
 
+# The start-up bench's conditions, which the locked row text leaves out
+STARTUP_RAMP = ("0 V to VDD in 10 us, with the detector sinks and VREF present from the "
+                "start, for inputs of (1, 10, 100, 1000), (1, 1000, 1000, 1000) and "
+                "(1000, 1, 1, 1) nA")
+ROW_CONDITIONS = {
+    "startup": (f"the ramp is {STARTUP_RAMP}, and the slowest pattern is the row; a 1 us "
+                "ramp whose detector currents rise with the supply misses the row"),
+}
+
 SWEEP_HEADER = ["corner", "patterns", "seed", "share_err_pct", "worst_pattern",
                 "rssi_lin_db", "rssi_points", "seconds", "date"]
 MODEL_HEADER = ["corner", "itot_na", "delta1_pct", "delta2_pct", "delta3_pct",
@@ -733,7 +742,8 @@ class Datasheet:
         for run in (self.chunorm, self.core):
             for spec in run.configuration["specs"]:
                 notes = sorted({value["note"] for value in self.values_of(run, spec["name"]) if value["note"]})
-                about.append([spec["name"], ", ".join([spec.get("about", "")] + notes)])
+                conditions = [ROW_CONDITIONS[spec["name"]]] if spec["name"] in ROW_CONDITIONS else []
+                about.append([spec["name"], ", ".join([spec.get("about", "")] + conditions + notes)])
         self.add(paragraph("Each row is measured as described in the table below."))
         self.add(table(["Row", "Measurement"], about))
         pending = {**self.chunorm.pending(), **self.core.pending()}
@@ -905,17 +915,22 @@ class Datasheet:
             ("Falling outputs alone (us)", "settle.t_fall_us", 1),
             ("Stepped output alone (us)", "settle.t_step_us", 1),
             ("Step back, 250 to 25 nA (us)", "settle.t_down_us", 1),
-            ("Recovery in the steps bench (ms)", "steps.recovery_ms", 1),
+            ("Recovery over the steps bench's five steps (ms)", "steps.recovery_ms", 1),
             ("Start-up (ms)", "startup.t_us", 1e-3),
             ("Start-up from zero current (ms)", self.spec_figure("startup_zero", "startup_zero.t_us"), 1e-3)])
         self.figure_table(
             "Settling is the time until every output is within 5% of its final value after "
             "IN4 steps from 25 to 250 nA with the others at 25 nA, and the step back is the "
             "return to 25 nA. The falling outputs (OUT1 to OUT3) and the stepped output (OUT4) "
-            "are also timed alone on the step up. Recovery is the slowest phase of the steps "
-            "bench, whose inputs step across 1 nA to 1 uA. Start-up runs from the supply ramp, "
-            "and the zero-current start begins with every output cascode off. The table below "
-            f"gives these times (chunorm run, {settle}).",
+            "are also timed alone on the step up. Recovery is the slowest of the five steps "
+            "of the steps bench, which takes the inputs from (1, 10, 100, 1000) nA to "
+            "(1000, 100, 10, 1), (1, 1, 1, 1), (1000, 1000, 1000, 1), (100, 1, 1, 1) and "
+            "(1000, 1000, 1000, 1000) nA in turn. A step that takes one output from near 1 uA "
+            "to 0.33 nA recovers more slowly than these. Start-up is timed from a supply ramp of "
+            f"{STARTUP_RAMP}, and the slowest of its input patterns is given. Start-up from a "
+            "1 us ramp whose detector currents rise with the supply misses the 5 ms row. The "
+            "zero-current start begins with every output cascode off. The table below gives "
+            f"these times (chunorm run, {settle}).",
             ["Figure"] + self.corners, rows, "The settle, steps and startup benches are")
         if "settle" in self.plot_files:
             self.add(figure(self.plot_files["settle"],

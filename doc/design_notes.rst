@@ -292,7 +292,7 @@ Settling after a ramp and history 22.3 us      21.8 us      18.2 us
 Start-up                          3.98 ms      3.78 ms      3.09 ms
 Start-up from zero current        2.43 ms      2.53 ms      2.28 ms
 Gate-line crossover at 1 uA       0.73 Mrad/s  0.71 Mrad/s  0.64 Mrad/s
-Recovery in the steps bench       2.49 ms      2.27 ms      3.07 ms
+Recovery, steps bench             2.50 ms      2.28 ms      3.07 ms
 ================================  ===========  ===========  ===========
 
 Settling is the one binding row that stays missed, and the project's
@@ -306,7 +306,9 @@ brings the slowest pattern to 3.98, 3.78 and 3.09 ms at tt, ss_cold
 and ff_hot, and the 0.33 nA output of the second pattern to 3.98, 3.65
 and 2.92 ms (failures, entry 29). A 1 us ramp whose detector currents
 rise with the supply is not covered, because gate line 1 then creeps
-for milliseconds at 1 nA. The recovery in the steps bench fell from
+for milliseconds at 1 nA. Recovery is the slowest of the steps
+bench's five steps, and a step that takes one output from near 1 uA to
+0.33 nA recovers more slowly. The recovery in the steps bench fell from
 7.21, 7.13 and 5.38 ms with its gain of 2. The gate-line crossover was
 not measured again, since the conveyor did not change.
 
