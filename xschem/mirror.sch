@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 3120 1470 0 1 {name=l_MEWN_t lab=EW}
 C {devices/lab_pin.sym} 3080 1500 0 0 {name=l_MEWN_g lab=PUB}
 C {devices/lab_pin.sym} 3120 1530 0 1 {name=l_MEWN_b2 lab=VSS}
 C {devices/lab_pin.sym} 3120 1500 0 1 {name=l_MEWN_b lab=VSS}
-T {EW falls as PUB passes about 0.35 V, 1.5 ms after the ramp at tt} 3160 1490 0 0 0.2 0.2 {}
+T {EW falls as PUB passes about 0.35 V, 1.6 ms after the ramp at tt} 3160 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 1300 0 0 {name=MEBP L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1270 0 1 {name=l_MEBP_t lab=VDD}
 C {devices/lab_pin.sym} 3680 1300 0 0 {name=l_MEBP_g lab=EW}
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 4920 1470 0 1 {name=l_MIA_t lab=O}
 C {devices/lab_pin.sym} 4880 1500 0 0 {name=l_MIA_g lab=O}
 C {devices/lab_pin.sym} 4920 1530 0 1 {name=l_MIA_b2 lab=TI}
 C {devices/lab_pin.sym} 4920 1500 0 1 {name=l_MIA_b lab=VSS}
-T {68 times MIR at equal currents, near the regulator pair's density ratio of 64; 17 fingers read 4.1 ms at ss, 0 C on the start-up bench and 16 fingers 4.3 ms at tt} 4960 1490 0 0 0.2 0.2 {}
+T {68 times MIR at equal currents, near the regulator pair's density ratio of 64; the OTA balances 1 to 5 mV from the pair over the corners, and 17 fingers gave the start-up bench its best worst corner} 4960 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 1700 0 0 {name=MIEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 1670 0 1 {name=l_MIEN_t lab=TI}
 C {devices/lab_pin.sym} 4280 1700 0 0 {name=l_MIEN_g lab=EW}
