@@ -530,7 +530,9 @@ signoff/chunorm.toml``, extracted core, schematic blocks).
 =======================================
 
 The start-up bench's pattern of one input at 1 nA and three at 1 uA
-found the case below (sign-off run, extracted core, schematic blocks).
+found the case below. Its failing figure comes from ``signoff sim`` on
+the previous mirror cell and its covering figures from the sign-off
+run, both with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
